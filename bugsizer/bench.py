@@ -21,7 +21,7 @@ def deck(bench, netlist, corner, **params):
     title, _, body = bench.read_text().partition("\n")
     if not title.startswith("*"):
         raise BenchError(f"{bench} has no title line")
-    lines = [title, ngspice.corner_header(corner, table[corner]["temp"]).rstrip()]
+    lines = [title, ngspice.corner_header(table[corner]).rstrip()]
     lines += [f".param {name}={value}" for name, value in values.items()]
     lines.append(f".include {netlist.resolve()}")
     return "\n".join(lines) + "\n" + body

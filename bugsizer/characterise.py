@@ -51,22 +51,40 @@ class Grid:
     vds_fine: tuple = ((0.3, 0.0125), (0.6, 0.025), (1.2, 0.05))  # (stop, step) from 0 V up
 
 
-def conditions(section, temp=None):
-    """Temperature and supply of the locked sign-off corner that uses a kit section."""
-    found = {f"mos_{corner['process']}": corner for corner in locked_corners().values()}
-    if section not in found:
-        raise CharacteriseError(f"no locked sign-off corner uses section {section!r} "
-                                f"(the corners use {', '.join(sorted(found))})")
-    corner = found[section]
-    if temp is None:
-        temp = corner["temp"]
+def _number(value, what):
     try:
-        value = float(temp)
+        number = float(value)
     except (TypeError, ValueError):
-        value = math.nan
-    if not math.isfinite(value):
-        raise CharacteriseError(f"temperature {temp!r} is not a number")
-    return Conditions(value, float(corner["vdd"]))
+        number = math.nan
+    if isinstance(value, bool) or not math.isfinite(number):
+        raise CharacteriseError(f"{what} {value!r} is not a number")
+    return number
+
+
+def section_conditions(section, temp=None):
+    """Every distinct temperature and supply at which the locked sign-off corners use a kit section.
+
+    They come sorted by temperature and then supply, whatever the order of the corners. A
+    temperature given replaces that of every condition, and conditions that then repeat are kept once.
+    """
+    try:
+        corners = locked_corners()
+    except ValueError as error:
+        raise CharacteriseError(str(error)) from None
+    used = {}
+    for name, corner in corners.items():
+        used.setdefault(f"mos_{corner.get('process')}", []).append((name, corner))
+    if section not in used:
+        raise CharacteriseError(f"no locked sign-off corner uses section {section!r} "
+                                f"(the corners use {', '.join(sorted(used))})")
+    if temp is not None:
+        temp = _number(temp, "temperature")
+
+    found = set()
+    for name, corner in used[section]:
+        value = temp if temp is not None else _number(corner.get("temp"), f"corner {name!r}: temperature")
+        found.add(Conditions(value, _number(corner.get("vdd"), f"corner {name!r}: supply")))
+    return tuple(sorted(found))
 
 
 def kit_version():
@@ -124,7 +142,8 @@ def deck(device, length, section, temp, supply, grid):
                 for points, step in vds_parts(supply, grid)]
     analysis = "\n".join(analyses)
     sweeps = "".join(f"  {line}\n  write sweep.raw\n" for line in analyses)
-    return (f"* {device} characterisation, L {length:g} um, W {WIDTH_UM:g} um, {section}, {temp:g} C\n"
+    return (f"* {device} characterisation, L {length:g} um, W {WIDTH_UM:g} um, {section}, {temp:g} C, "
+            f"{supply:g} V\n"
             f".lib cornerMOShv.lib {section}\n"
             f".temp {temp:g}\n"
             "vd d 0 0\nvg g 0 0\nvs s 0 0\n"
@@ -213,7 +232,7 @@ class Job:
 
 
 def run_one(job, folder, grid, command):
-    name = tables.table_name(job.device, job.section, job.temp, job.length)
+    name = tables.table_name(job.device, job.section, job.temp, job.supply, job.length)
     path = folder / name
     work = folder / "runs" / name.removesuffix(".npz")
 
@@ -258,7 +277,7 @@ def run_one(job, folder, grid, command):
 
 def characterise(devices, lengths, sections, temp=None, folder="build/tables", workers=None,
                  progress=print, grid=None):
-    """Sweep every device, length and section in its own ngspice run and write one table each."""
+    """Sweep every device, length and condition of each section in its own ngspice run, one table each."""
     grid = grid or Grid()
     progress = progress or (lambda line: None)
     devices, lengths, sections = list(devices), list(lengths), list(sections)
@@ -282,8 +301,8 @@ def characterise(devices, lengths, sections, temp=None, folder="build/tables", w
             if length > MAX_LENGTH_UM + 1e-9:
                 raise CharacteriseError(f"L {length:g} um is above the kit's maximum "
                                         f"{MAX_LENGTH_UM} um for {device}")
-    corners = {section: conditions(section, temp) for section in sections}
-    for supply in {value.supply for value in corners.values()}:
+    conditions = {section: section_conditions(section, temp) for section in sections}
+    for supply in {value.supply for values in conditions.values() for value in values}:
         axis(supply, grid.vgs_step)
         vds_parts(supply, grid)
     axis(grid.vsb_max, grid.vsb_step)
@@ -293,8 +312,13 @@ def characterise(devices, lengths, sections, temp=None, folder="build/tables", w
     kit_version()
     models_digest()
 
-    jobs = list({(device, length, section): Job(device, length, section, *corners[section])
-                 for device in devices for length in lengths for section in sections}.values())
+    jobs = list(dict.fromkeys(Job(device, length, section, *condition)
+                              for device in devices for length in lengths for section in sections
+                              for condition in conditions[section]))
+    names = [tables.table_name(job.device, job.section, job.temp, job.supply, job.length) for job in jobs]
+    if len(set(names)) != len(names):
+        raise CharacteriseError("two conditions of a section round to the same table name "
+                                f"({', '.join(sorted({name for name in names if names.count(name) > 1}))})")
     folder = Path(folder)
     (folder / "runs").mkdir(parents=True, exist_ok=True)
     command = shlex.join(sys.argv)
@@ -307,7 +331,7 @@ def characterise(devices, lengths, sections, temp=None, folder="build/tables", w
         futures = {pool.submit(run_one, job, folder, grid, command): job for job in jobs}
         for count, future in enumerate(as_completed(futures), 1):
             job = futures[future]
-            label = f"{job.device} L {job.length:g} um {job.section} {job.temp:g} C"
+            label = f"{job.device} L {job.length:g} um {job.section} {job.temp:g} C {job.supply:g} V"
             try:
                 path = future.result()
             except Exception as error:  # noqa: BLE001  every failure is listed below
@@ -324,24 +348,24 @@ def characterise(devices, lengths, sections, temp=None, folder="build/tables", w
 
 
 def plot(folder):
-    """gm/ID against current density, gm/gds and fT against gm/ID per device and corner, as PNG."""
+    """gm/ID against current density, gm/gds and fT against gm/ID per device and condition, as PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     folder = Path(folder)
     groups = {}
-    for path in sorted(folder.glob("*.npz")):
+    for path in sorted(folder.glob(tables.PATTERN)):
         table = tables.load(path)
-        groups.setdefault((table.device, table.section, table.temp), []).append(table)
+        groups.setdefault((table.device, table.section, table.temp, table.supply), []).append(table)
     if not groups:
         raise tables.TableError(f"no tables in {folder} to plot")
 
     written = []
-    for (device, section, temp), members in sorted(groups.items()):
+    for (device, section, temp, supply), members in sorted(groups.items()):
         figure, axes = plt.subplots(1, 3, figsize=(15, 4.5))
+        vds = supply / 2
         for table in sorted(members, key=lambda table: table.length):
-            vds = table.supply / 2
             curve = table.curve(vds, 0.0)
             label = f"L {table.length:g} um"
             axes[0].semilogx(curve["density"] * 1e6, curve["gmid"], label=label)
@@ -356,9 +380,9 @@ def plot(folder):
         for item in axes:
             item.grid(True, which="both", alpha=0.3)
             item.legend()
-        figure.suptitle(f"{device}, {section}, {temp:g} C, VDS {vds:g} V, VSB 0 V")
+        figure.suptitle(f"{device}, {section}, {temp:g} C, supply {supply:g} V, VDS {vds:g} V, VSB 0 V")
         figure.tight_layout()
-        path = folder / f"{device}_{section}_{temp:g}C.png"
+        path = folder / f"{tables.key(device, section, temp, supply)}.png"
         figure.savefig(path, dpi=110)
         plt.close(figure)
         written.append(path)

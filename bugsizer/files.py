@@ -15,7 +15,11 @@ def read_toml(path, error, what):
         raise error(f"{path}: not readable as TOML: {error_found}") from None
 
 
+class LimitsError(ValueError):
+    """Locked limits that are missing or can't be read."""
+
+
 def locked_corners(limits=LIMITS):
     """The sign-off corners of the locked limits, by name."""
-    data = read_toml(limits, ValueError, "locked limits")
+    data = read_toml(limits, LimitsError, "locked limits")
     return {corner["name"]: corner for corner in data.get("corner", [])}

@@ -5,12 +5,10 @@ from pathlib import Path
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
+from .files import locked_corners
 
-SECTIONS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ"),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs"),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs"),
-}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -18,12 +16,41 @@ class NgspiceError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
 
-def corner_header(corner, temp):
-    if corner not in SECTIONS:
-        raise NgspiceError(f"unknown corner {corner!r} (expected one of {sorted(SECTIONS)})")
-    mos, res, cap = SECTIONS[corner]
+def locked(corner):
+    """A corner's table: a locked corner by name, or a table given as it is."""
+    if isinstance(corner, str):
+        table = locked_corners()
+        if corner not in table:
+            raise NgspiceError(f"unknown corner {corner!r} (the locked corners are {', '.join(table)})")
+        corner = table[corner]
+    return corner
+
+
+def sections(corner):
+    """Kit sections of the MOS, resistor and capacitor models at a corner (a locked name or a table)."""
+    corner = locked(corner)
+    process = corner.get("process")
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    if process not in PROCESSES:
+        raise NgspiceError(f"corner {corner.get('name', '?')!r}: unknown process {process!r} "
+                           f"(expected one of {', '.join(PROCESSES)})")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise NgspiceError(f"corner {corner.get('name', '?')!r}: unknown {kind} section {value!r} "
+                               f"(expected one of {', '.join(PASSIVES)})")
+    return f"mos_{process}", f"res_{res}", f"cap_{cap}"
+
+
+def corner_header(corner):
+    """Model sections and temperature of a corner, as the first lines of a deck."""
+    corner = locked(corner)
+    mos, res, cap = sections(corner)
+    try:
+        temp = float(corner["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise NgspiceError(f"corner {corner.get('name', '?')!r} has no temperature") from None
     return (f".lib cornerMOShv.lib {mos}\n.lib cornerRES.lib {res}\n"
-            f".lib cornerCAP.lib {cap}\n.temp {temp}\n")
+            f".lib cornerCAP.lib {cap}\n.temp {temp:g}\n")
 
 
 def write_spiceinit(folder):

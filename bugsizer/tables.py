@@ -8,6 +8,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from .files import locked_corners
+
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css",
               "cgsol", "cgdol", "cgbol", "cjd", "cjs", "vth", "vdsat", "sid", "sfl")
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css",
@@ -24,6 +26,7 @@ META = ("device", "length_um", "section", "temp_c", "supply_v", "width_um", "kit
 AXES = ("vsb", "vds", "vgs")
 STENCIL = 4  # cubic across VDS and VSB
 SAME = 1e-9
+PATTERN = "*_*C_*V_L*.npz"  # file names of the tables
 
 
 class TableError(ValueError):
@@ -109,32 +112,67 @@ def load(path):
     return Table(path, meta, arrays)
 
 
-def table_name(device, section, temp, length):
-    return f"{device}_{section}_{temp:g}C_L{length:g}.npz"
+def key(device, section, temp, supply):
+    return f"{device}_{section}_{temp:g}C_{supply:g}V"
 
 
-def find(folder, device, length, section, temp):
-    """The table of one device, length and section in a folder, refused at another temperature."""
+def table_name(device, section, temp, supply, length):
+    return f"{key(device, section, temp, supply)}_L{length:g}.npz"
+
+
+def _condition(temp, supply):
+    return f"{temp:g} C and {supply:g} V"
+
+
+def _number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if isinstance(value, bool) or not math.isfinite(number):
+        raise TableError(f"{what} {value!r} is not a number")
+    return number
+
+
+def find(folder, device, length, section, temp, supply):
+    """The table of one device, length and section in a folder, refused at another temperature or supply."""
+    length, temp, supply = (_number(value, name) for value, name in
+                            ((length, "L"), (temp, "temperature"), (supply, "supply")))
     folder = Path(folder)
-    path = folder / table_name(device, section, temp, length)
+    path = folder / table_name(device, section, temp, supply, length)
     if path.is_file():
         table = load(path)
-        found = (table.device, table.section, table.length, table.temp)
-        if (table.device != device or table.section != section
-                or abs(table.length - length) > SAME or abs(table.temp - temp) > SAME):
-            raise TableError(f"{path} holds {found[0]} {found[1]} L {found[2]:g} um at "
-                             f"{found[3]:g} C, not what its name says")
+        if (table.device != device or table.section != section or abs(table.length - length) > SAME
+                or abs(table.temp - temp) > SAME or abs(table.supply - supply) > SAME):
+            raise TableError(f"{path} holds {table.device} {table.section} L {table.length:g} um at "
+                             f"{_condition(table.temp, table.supply)}, not what its name says")
         return table
 
-    others = [load(other) for other in sorted(folder.glob(f"{device}_{section}_*C_L*.npz"))]
-    temps = sorted({table.temp for table in others if abs(table.length - length) < SAME})
-    if temps:
+    others = [table for table in map(load, sorted(folder.glob(f"{device}_{section}_*C_*V_L*.npz")))
+              if table.device == device and table.section == section]
+    found = sorted({(table.temp, table.supply) for table in others if abs(table.length - length) < SAME})
+    if found:
         raise TableError(f"the {device} L {length:g} um {section} tables in {folder} are at "
-                         f"{', '.join(f'{value:g} C' for value in temps)}, not {temp:g} C; "
-                         "a table is never used at another temperature")
+                         f"{', '.join(_condition(*pair) for pair in found)}, not {_condition(temp, supply)}; "
+                         "a table is never used at another temperature or supply")
     lengths = sorted({table.length for table in others})
     raise TableError(f"no {device} {section} table for L {length:g} um in {folder} "
                      f"(lengths there: {', '.join(f'{value:g}' for value in lengths) or 'none'})")
+
+
+def for_corner(folder, device, length, corner):
+    """The table of one device and length at a locked sign-off corner, found by the corner's name."""
+    try:
+        corners = locked_corners()
+    except ValueError as error:
+        raise TableError(str(error)) from None
+    if corner not in corners:
+        raise TableError(f"no locked sign-off corner {corner!r} "
+                         f"(the locked corners are {', '.join(corners)})")
+    found = corners[corner]
+    temp = _number(found.get("temp"), f"locked corner {corner!r}: temperature")
+    supply = _number(found.get("vdd"), f"locked corner {corner!r}: supply")
+    return find(folder, device, length, f"mos_{found.get('process')}", temp, supply)
 
 
 def _stencil(values, x, name, low):
@@ -194,7 +232,7 @@ class Table:
 
     def __repr__(self):
         return (f"Table({self.device}, L {self.length:g} um, {self.section}, {self.temp:g} C, "
-                f"{self.path.name})")
+                f"{self.supply:g} V, {self.path.name})")
 
     def _where(self, vds, vsb):
         return f"at VDS {vds:g} V, VSB {vsb:g} V ({self.path.name})"

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from bugsizer import characterise, mismatch, ngspice  # noqa: E402
 
 COMMAND = ["characterise", "--device", "sg13_hv_nmos,sg13_hv_pmos", "--L", "0.45,1,2,4",
-           "--corners", "mos_tt,mos_ss,mos_ff"]
+           "--corners", "mos_tt,mos_ss,mos_ff,mos_sf"]
 
 
 def main():
@@ -26,7 +26,7 @@ def main():
 
     with tempfile.TemporaryDirectory(dir=ROOT / "build") as scratch:
         # PLAIN SWEEP, the grid of one table with no checks or storage
-        temp, supply = characterise.conditions("mos_tt")[:2]
+        (temp, supply), = characterise.section_conditions("mos_tt")
         text, _ = characterise.deck("sg13_hv_nmos", 1.0, "mos_tt", temp, supply, characterise.Grid())
         folder = Path(scratch) / "plain"
         folder.mkdir()

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -14,13 +15,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bugsizer import characterise, kit, ngspice, tables  # noqa: E402
+from bugsizer.files import locked_corners  # noqa: E402
 
 COMMAND = ".venv/bin/python doc/check_tables.py"
 TABLES = ROOT / "build" / "tables"
 WORK = ROOT / "build" / "check_tables"
 DEVICES = {"sg13_hv_nmos": "NMOS", "sg13_hv_pmos": "PMOS"}
 LENGTHS = (0.45, 1.0, 4.0)  # um
-SECTIONS = ("mos_tt", "mos_ss", "mos_ff")
+SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf")  # each at every condition of its locked corners
 # Halfway between grid lines, on both sides of 75, 175, 275 and 425 mV and in the first
 # interval above each change of step (300 mV, 600 mV and 1.2 V).
 VDS = (0.06875, 0.08125, 0.16875, 0.18125, 0.26875, 0.28125, 0.3125, 0.4125, 0.4375,
@@ -31,7 +33,7 @@ MARGIN = 0.1  # V, VDS above VDSAT for the saturation group
 PEAK = 0.95  # share of the table's peak gm/ID
 WIDTH = 10.0  # um
 FREQUENCY = 1e3  # Hz
-AC_LENGTH, AC_SECTION = 1.0, "mos_tt"
+AC_LENGTH, AC_CORNER = 1.0, "tt"
 AC_VGS, AC_VDS, AC_VSB = 1.0, 1.5, 0.0  # V, magnitudes, on the table's grid
 VARIABLES = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "css", "cgsol", "cgdol", "lp_cgbov",
              "cjd", "cjs", "vdss", "sid", "sfl")
@@ -119,15 +121,14 @@ def direct_values(plot, path, index):
 
 
 def compare(job):
-    device, length, section = job
-    temp, supply = characterise.conditions(section)
+    device, length, section, temp, supply = job
     sign = sign_of(device)
-    table = tables.find(TABLES, device, length, section, temp)
+    table = tables.find(TABLES, device, length, section, temp, supply)
     halfway(VDS, table.vds, "VDS")
     halfway(VSB, table.vsb, "VSB")
     middles = (table.vgs[:-1] + table.vgs[1:]) / 2
 
-    folder = WORK / f"{device}_{section}_L{length:g}"
+    folder = WORK / table.path.stem
     for old in ("sweep.raw", "deck.raw", "deck.out", "deck.log"):
         (folder / old).unlink(missing_ok=True)
     ngspice.run(sweep_deck(device, length, section, temp, supply), folder)
@@ -187,8 +188,8 @@ def compare(job):
             counts[group] += 1
 
             point = table.at_gmid(gmid[k], vds, vsb)
-            where = (f"{DEVICES[device]} {length:g} um {section.removeprefix('mos_')}, "
-                     f"gm/ID {gmid[k]:.1f}, VDS {vds:g}, VSB {vsb:g}")
+            where = (f"{DEVICES[device]} {length:g} um {section.removeprefix('mos_')} {temp:g} C "
+                     f"{supply:g} V, gm/ID {gmid[k]:.1f}, VDS {vds:g}, VSB {vsb:g}")
             for name in QUANTITIES:
                 error = getattr(point, name) / direct[name][k] - 1
                 if name not in worst[group] or abs(error) > abs(worst[group][name][0]):
@@ -201,12 +202,12 @@ def compare(job):
 
 # AC CURRENTS AGAINST CDD AND CSS
 
-def ac_deck(device, temp):
+def ac_deck(device, section, temp):
     sign = sign_of(device)
     inner = f"@n.xm1.n{device}"
     return (f"* {device} drain and source currents at {FREQUENCY:g} Hz, L {AC_LENGTH:g} um, "
-            f"W {WIDTH:g} um, {AC_SECTION}, {temp:g} C\n"
-            f".lib cornerMOShv.lib {AC_SECTION}\n"
+            f"W {WIDTH:g} um, {section}, {temp:g} C\n"
+            f".lib cornerMOShv.lib {section}\n"
             f".temp {temp:g}\n"
             f"vd d 0 dc {sign * AC_VDS:g} ac 1\n"
             f"vg g 0 dc {sign * AC_VGS:g}\n"
@@ -232,13 +233,12 @@ def ac_deck(device, temp):
 
 
 def compare_ac(device):
-    temp, _ = characterise.conditions(AC_SECTION)
-    table = tables.find(TABLES, device, AC_LENGTH, AC_SECTION, temp)
+    table = tables.for_corner(TABLES, device, AC_LENGTH, AC_CORNER)
     folder = WORK / f"ac_{device}"
     for old in ("deck.raw", "deck.out", "deck.log"):
         (folder / old).unlink(missing_ok=True)
-    log = ngspice.run(ac_deck(device, temp), folder)
-    read_log(folder, temp, [1, 1, 1])
+    log = ngspice.run(ac_deck(device, table.section, table.temp), folder)
+    read_log(folder, table.temp, [1, 1, 1])
     figures = ngspice.figures(log)
     missing = [name for name in ("gm", "ids", "drain", "source") if name not in figures]
     if missing:
@@ -278,23 +278,32 @@ def merge(results):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
+                        help="parallel ngspice runs (default: every core)")
+    args = parser.parse_args()
+    if args.workers < 1:
+        raise CheckError(f"--workers must be at least 1, not {args.workers}")
+
     started = time.monotonic()
     revision = commit()
-    jobs = [(device, length, section) for device in DEVICES for length in LENGTHS for section in SECTIONS]
+    conditions = [(section, *condition) for section in SECTIONS
+                  for condition in characterise.section_conditions(section)]
+    jobs = [(device, length, *condition) for device in DEVICES for length in LENGTHS for condition in conditions]
     WORK.mkdir(parents=True, exist_ok=True)
-    with ProcessPoolExecutor(max_workers=min(os.cpu_count() or 1, len(jobs) + len(DEVICES))) as pool:
+    with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs) + len(DEVICES))) as pool:
         ac_futures = {device: pool.submit(compare_ac, device) for device in DEVICES}
         sweep_futures = [pool.submit(compare, job) for job in jobs]
         sweeps = [future.result() for future in sweep_futures]
         currents = {device: future.result() for device, future in ac_futures.items()}
     counts, worst = merge(sweeps)
-    temp, _ = characterise.conditions(AC_SECTION)
+    corner = locked_corners()[AC_CORNER]
 
-    print(f"command = {COMMAND}")
+    print(f"command = {' '.join([COMMAND, *sys.argv[1:]])}")
     print(f"commit = {revision}")
     print(f"devices = {', '.join(DEVICES)}")
     print(f"lengths_um = {', '.join(f'{length:g}' for length in LENGTHS)}")
-    print(f"sections = {', '.join(SECTIONS)}")
+    print(f"conditions = {', '.join(f'{section} {temp:g} C {supply:g} V' for section, temp, supply in conditions)}")
     print(f"vds_v = {', '.join(f'{value:g}' for value in VDS)}")
     print(f"vsb_v = {', '.join(f'{value:g}' for value in VSB)}")
     print(f"ngspice_runs = {len(jobs) + len(DEVICES)}")
@@ -326,8 +335,9 @@ def main():
           f"{counts['below_reach']} points below the table's least gm/ID.")
 
     print()
-    print(f"Table against the AC current at {FREQUENCY:g} Hz, L {AC_LENGTH:g} um, {AC_SECTION}, "
-          f"{temp:g} C, |VGS| {AC_VGS:g} V, |VDS| {AC_VDS:g} V, VSB {AC_VSB:g} V:")
+    print(f"Table against the AC current at {FREQUENCY:g} Hz, L {AC_LENGTH:g} um, corner {AC_CORNER} "
+          f"(mos_{corner['process']}, {corner['temp']:g} C), |VGS| {AC_VGS:g} V, |VDS| {AC_VDS:g} V, "
+          f"VSB {AC_VSB:g} V:")
     print()
     print("| device | record | table (fF/um) | AC current (fF/um) | table - AC (aF/um) | difference |")
     print("|---|---|---|---|---|---|")

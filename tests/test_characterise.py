@@ -40,21 +40,53 @@ def nmos_ss(tmp_path_factory):
     return paths, command
 
 
+@pytest.fixture(scope="module")
+def nmos_ff_ss(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nmos_ff_ss")
+    return folder, characterise.characterise(["sg13_hv_nmos"], [1], ["mos_ff", "mos_ss"], folder=folder,
+                                             workers=2, progress=None, grid=SMALL)
+
+
+def corner(name, process, temp, vdd):
+    return name, {"name": name, "process": process, "temp": temp, "vdd": vdd}
+
+
 # CORNERS
 
-@pytest.mark.parametrize("section, temp, supply", [
-    ("mos_tt", 27, 3.3), ("mos_ss", 125, 3.0), ("mos_ff", -40, 3.3)])
-def test_conditions_of_the_locked_corners(section, temp, supply):
-    assert characterise.conditions(section) == (temp, supply)
+@pytest.mark.parametrize("section, expected", [
+    ("mos_tt", [(27, 3.3)]), ("mos_ss", [(125, 3.0)]), ("mos_ff", [(-40, 3.3), (125, 3.0)]),
+    ("mos_sf", [(125, 3.3)])])
+def test_conditions_of_the_locked_corners(section, expected):
+    assert characterise.section_conditions(section) == tuple(expected)
 
 
 def test_temperature_given_crosses_the_corner():
-    assert characterise.conditions("mos_ss", 27) == (27, 3.0)
+    assert characterise.section_conditions("mos_ss", 27) == ((27, 3.0),)
+    assert characterise.section_conditions("mos_ff", 27) == ((27, 3.0), (27, 3.3))
 
 
-def test_unknown_section():
-    with pytest.raises(characterise.CharacteriseError, match="section 'nokit'"):
-        characterise.conditions("nokit")
+@pytest.mark.parametrize("reverse", [False, True], ids=["cold first", "hot first"])
+def test_conditions_sorted_and_repeats_dropped(monkeypatch, reverse):
+    found = [corner("cold", "ff", -40, 3.3), corner("hot", "ff", 125, 3.3), corner("low", "ff", 125, 3.0)]
+    monkeypatch.setattr(characterise, "locked_corners", lambda: dict(found[::-1] if reverse else found))
+    assert characterise.section_conditions("mos_ff") == ((-40, 3.3), (125, 3.0), (125, 3.3))
+    assert characterise.section_conditions("mos_ff", 27) == ((27, 3.0), (27, 3.3))
+
+
+@pytest.mark.parametrize("section, temp, message", [
+    ("nokit", None, "no locked sign-off corner uses section 'nokit' (the corners use mos_ff, mos_sf,"),
+    ("mos_ss", "hot", "temperature 'hot' is not a number"),
+    ("mos_ss", math.nan, "temperature nan is not a number"),
+])
+def test_unknown_section_or_garbled_temperature(section, temp, message):
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.section_conditions(section, temp)
+
+
+def test_garbled_locked_corner(monkeypatch):
+    monkeypatch.setattr(characterise, "locked_corners", lambda: dict([corner("ff", "ff", -40, "high")]))
+    with pytest.raises(characterise.CharacteriseError, match="corner 'ff': supply 'high' is not a number"):
+        characterise.section_conditions("mos_ff")
 
 
 # TABLE AGAINST A SECOND SIMULATION
@@ -155,7 +187,7 @@ def test_stepped_vds_grid_that_misses(tmp_path, fine, message):
 
 def test_table_name_and_metadata(nmos_ss):
     (path,), command = nmos_ss
-    assert path.name == "sg13_hv_nmos_mos_ss_125C_L0.45.npz"
+    assert path.name == "sg13_hv_nmos_mos_ss_125C_3V_L0.45.npz"
     meta = tables.load(path).meta
     assert (meta["device"], meta["section"], meta["length_um"]) == ("sg13_hv_nmos", "mos_ss", 0.45)
     assert (meta["temp_c"], meta["supply_v"], meta["width_um"]) == (125, 3.0, 10)
@@ -169,10 +201,34 @@ def test_table_name_and_metadata(nmos_ss):
     assert meta["grid"]["vsb_step"] == SMALL.vsb_step
 
 
+def test_section_at_two_conditions(nmos_ff_ss):
+    """Two tables of mos_ff at their own conditions, one of mos_ss for its two corners."""
+    folder, paths = nmos_ff_ss
+    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_ff_-40C_3.3V_L1.npz",
+                                             "sg13_hv_nmos_mos_ff_125C_3V_L1.npz",
+                                             "sg13_hv_nmos_mos_ss_125C_3V_L1.npz"]
+    stamps = [(meta["section"], meta["temp_c"], meta["supply_v"])
+              for meta in (tables.load(path).meta for path in paths)]
+    assert stamps == [("mos_ff", -40, 3.3), ("mos_ff", 125, 3.0), ("mos_ss", 125, 3.0)]
+    assert ".temp -40" in tables.load(paths[0]).meta["deck"]
+    assert tables.load(paths[1]).vgs[-1] == pytest.approx(3.0)
+    for name, path in (("ff", paths[0]), ("ff_hot", paths[1]), ("ss", paths[2]), ("ss_bcs", paths[2])):
+        assert tables.for_corner(folder, "sg13_hv_nmos", 1, name).path == path
+
+
+def test_plot_per_condition(nmos_ff_ss):
+    folder, _ = nmos_ff_ss
+    pictures = characterise.plot(folder)
+    assert [path.name for path in pictures] == ["sg13_hv_nmos_mos_ff_-40C_3.3V.png",
+                                                "sg13_hv_nmos_mos_ff_125C_3V.png",
+                                                "sg13_hv_nmos_mos_ss_125C_3V.png"]
+
+
 def test_temperature_crossing_names_the_table(tmp_path):
-    path, = run(tmp_path, "sg13_hv_pmos", 1, "mos_ff", temp=27)
-    assert path.name == "sg13_hv_pmos_mos_ff_27C_L1.npz"
-    assert tables.load(path).supply == 3.3
+    paths = run(tmp_path, "sg13_hv_pmos", 1, "mos_ff", temp=27)
+    assert [path.name for path in paths] == ["sg13_hv_pmos_mos_ff_27C_3.3V_L1.npz",
+                                             "sg13_hv_pmos_mos_ff_27C_3V_L1.npz"]
+    assert [(table.temp, table.supply) for table in map(tables.load, paths)] == [(27, 3.3), (27, 3.0)]
 
 
 # BAD INPUT
@@ -236,9 +292,9 @@ def test_progress_line_per_run_and_plot(tmp_path):
     lines = []
     paths = characterise.characterise(["sg13_hv_nmos"], [1, 2], ["mos_tt"], folder=tmp_path,
                                       workers=2, grid=SMALL, progress=lines.append)
-    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_tt_27C_L1.npz",
-                                             "sg13_hv_nmos_mos_tt_27C_L2.npz"]
-    assert len(lines) == 2 and all(str(tmp_path) in line for line in lines)
+    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz",
+                                             "sg13_hv_nmos_mos_tt_27C_3.3V_L2.npz"]
+    assert len(lines) == 2 and all(str(tmp_path) in line and "27 C 3.3 V" in line for line in lines)
     picture, = characterise.plot(tmp_path)
-    assert picture.name == "sg13_hv_nmos_mos_tt_27C.png"
+    assert picture.name == "sg13_hv_nmos_mos_tt_27C_3.3V.png"
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

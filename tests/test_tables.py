@@ -1,6 +1,5 @@
 import json
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -54,7 +53,7 @@ def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0
             "analysis": "model", "command": "test", "units": tables.UNITS}
     for key, value in changes.items():
         (meta if key in meta else arrays)[key] = value
-    path = folder / (name or tables.table_name(device, section, temp, length))
+    path = folder / (name or tables.table_name(device, section, temp, supply, length))
     with open(path, "wb") as handle:
         np.savez(handle, meta=np.array(json.dumps(meta)), **arrays)
     return path
@@ -83,27 +82,87 @@ def test_lookup_between_nodes_against_the_model(tmp_path, gmid):
     assert point.ft == pytest.approx(gmid * density / (2 * np.pi * point.cgg), rel=0.01)
 
 
-# TEMPERATURE (R5)
+# TEMPERATURE AND SUPPLY (R5)
 
 def test_table_at_another_temperature_is_refused(tmp_path):
     write(tmp_path, section="mos_ss", temp=125.0, supply=3.0)
-    with pytest.raises(tables.TableError, match="at 125 C, not 27 C"):
-        tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 27)
-    assert tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 125).temp == 125
+    with pytest.raises(tables.TableError, match="at 125 C and 3 V, not 27 C and 3 V; a table is never"):
+        tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 27, 3.0)
+    assert tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 125, 3.0).temp == 125
 
 
-def test_renamed_table_is_refused(tmp_path):
-    path = write(tmp_path, section="mos_ss", temp=125.0, supply=3.0)
-    shutil.move(path, tmp_path / tables.table_name("sg13_hv_nmos", "mos_ss", 27, 1.0))
+def test_table_at_another_supply_is_refused(tmp_path):
+    write(tmp_path, section="mos_ff", temp=125.0, supply=3.0)
+    with pytest.raises(tables.TableError, match="at 125 C and 3 V, not 125 C and 3.3 V"):
+        tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ff", 125, 3.3)
+    assert tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ff", 125, 3.0).supply == 3.0
+
+
+@pytest.mark.parametrize("other", [{"temp": 27.0}, {"supply": 3.3}, {"section": "mos_tt"},
+                                   {"length": 2.0}, {"device": "sg13_hv_pmos"}])
+def test_renamed_table_is_refused(tmp_path, other):
+    """A file under the name of one condition whose metadata hold another."""
+    name = tables.table_name("sg13_hv_nmos", "mos_ss", 125, 3.0, 1.0)
+    write(tmp_path, **{"section": "mos_ss", "temp": 125.0, "supply": 3.0, "name": name, **other})
     with pytest.raises(tables.TableError, match="not what its name says"):
-        tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 27)
+        tables.find(tmp_path, "sg13_hv_nmos", 1.0, "mos_ss", 125, 3.0)
 
 
 def test_length_without_table(tmp_path):
     write(tmp_path, length=1.0)
     write(tmp_path, length=4.0)
     with pytest.raises(tables.TableError, match=r"L 2 um .*\(lengths there: 1, 4\)"):
-        tables.find(tmp_path, "sg13_hv_nmos", 2.0, "mos_tt", 27)
+        tables.find(tmp_path, "sg13_hv_nmos", 2.0, "mos_tt", 27, 3.3)
+
+
+def test_name_carries_the_supply():
+    assert tables.table_name("sg13_hv_nmos", "mos_ff", 125, 3.0, 1) == "sg13_hv_nmos_mos_ff_125C_3V_L1.npz"
+    assert tables.table_name("sg13_hv_pmos", "mos_ff", -40, 3.3, 0.45) == "sg13_hv_pmos_mos_ff_-40C_3.3V_L0.45.npz"
+
+
+@pytest.mark.parametrize("order", [("ff", "ff_hot"), ("ff_hot", "ff")])
+def test_table_by_corner_name(tmp_path, order):
+    """The two mos_ff corners differ in temperature and supply, and each finds its own table."""
+    conditions = {"ff": (-40.0, 3.3), "ff_hot": (125.0, 3.0)}
+    for corner in order:
+        write(tmp_path, section="mos_ff", temp=conditions[corner][0], supply=conditions[corner][1])
+    for corner in order:
+        table = tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, corner)
+        assert (table.section, table.temp, table.supply) == ("mos_ff", *conditions[corner])
+
+
+def test_corners_with_the_same_conditions_share_a_table(tmp_path):
+    path = write(tmp_path, section="mos_ss", temp=125.0, supply=3.0)
+    assert tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "ss").path == path
+    assert tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "ss_bcs").path == path
+
+
+def test_unknown_corner_name(tmp_path):
+    write(tmp_path)
+    with pytest.raises(tables.TableError,
+                       match=re.escape("no locked sign-off corner 'nokit' (the locked corners are tt, ss, ff,")):
+        tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "nokit")
+
+
+def test_corner_without_its_table(tmp_path):
+    write(tmp_path, section="mos_ff", temp=-40.0, supply=3.3)
+    with pytest.raises(tables.TableError, match="at -40 C and 3.3 V, not 125 C and 3 V"):
+        tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "ff_hot")
+    with pytest.raises(tables.TableError, match=r"no sg13_hv_nmos mos_sf table for L 1 um .*lengths there: none"):
+        tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "sf_hot")
+
+
+def test_corner_with_a_garbled_table(tmp_path):
+    (tmp_path / tables.table_name("sg13_hv_nmos", "mos_sf", 125, 3.3, 1.0)).write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(tables.TableError, match="sg13_hv_nmos_mos_sf_125C_3.3V_L1.npz is not a readable table"):
+        tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "sf_hot")
+
+
+def test_corner_with_a_garbled_condition(tmp_path, monkeypatch):
+    corners = {"ff": {"name": "ff", "process": "ff", "temp": "cold", "vdd": 3.3}}
+    monkeypatch.setattr(tables, "locked_corners", lambda: corners)
+    with pytest.raises(tables.TableError, match="locked corner 'ff': temperature 'cold' is not a number"):
+        tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "ff")
 
 
 # RANGE OF A LOOKUP
@@ -196,7 +255,7 @@ def test_gmid_not_positive(tmp_path):
 # GARBLED FILES
 
 def test_garbled_file(tmp_path):
-    path = tmp_path / "sg13_hv_nmos_mos_tt_27C_L1.npz"
+    path = tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz"
     path.write_bytes(b"PK\x03\x04 not a table")
     with pytest.raises(tables.TableError, match="not a readable table"):
         tables.load(path)
@@ -211,7 +270,7 @@ def test_truncated_file(tmp_path):
 
 def test_missing_file(tmp_path):
     with pytest.raises(tables.TableError, match="no table file"):
-        tables.load(tmp_path / "sg13_hv_nmos_mos_tt_27C_L1.npz")
+        tables.load(tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz")
 
 
 @pytest.mark.parametrize("changes, message", [

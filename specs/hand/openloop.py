@@ -53,7 +53,7 @@ def main():
     for corner in locked_corners().values():
         for cload in ("10p", "1p"):
             deck = DECK.format(corner=corner["name"], cload=cload, netlist=NETLIST,
-                               header=ngspice.corner_header(corner["name"], corner["temp"]),
+                               header=ngspice.corner_header(corner),
                                vdd=corner["vdd"], half=corner["vdd"] / 2)
             values = ngspice.figures(ngspice.run(deck, WORK / f"{corner['name']}_{cload}"))
             print(f"| {corner['name']} | {cload}F | {values['gain_db']:.1f} | {values['fu_mhz']:.2f} "

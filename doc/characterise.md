@@ -2,36 +2,42 @@
 
 The sizing walk reads gm/ID tables of the thick-oxide devices, sweeps of the kit's PSP models, and the mismatch coefficients fitted from the kit's Monte Carlo sections. Both come from one command:
 
-    bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff
+    bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
 
 `make tables` runs it, and `make signoff` runs `make tables` first.
 
 ## Sweeps
 
-Each device, length and kit section is one ngspice run in its own folder under build/tables/runs, with one thread, the kit's .spiceinit beside the deck (PDK=ihp-sg13g2) and cornerMOShv.lib. A 10 um wide device with ng = 1 is swept in VGS (25 mV steps) and VDS from 0 to the corner's supply, inside a loop over VSB from 0 to 1.2 V in 50 mV steps. VDS takes one `dc` sweep for each of four steps, because capacitances and output conductance bend where the device leaves triode:
+Each device, length and condition of a kit section is one ngspice run in its own folder under build/tables/runs, with one thread, the kit's .spiceinit beside the deck (PDK=ihp-sg13g2) and cornerMOShv.lib. A 10 um wide device with ng = 1 is swept in VGS (25 mV steps) and VDS from 0 to the corner's supply, inside a loop over VSB from 0 to 1.2 V in 50 mV steps. VDS takes one `dc` sweep for each of four steps, because capacitances and output conductance bend where the device leaves triode:
 
 | VDS | step |
 |---|---|
 | 0 to 0.3 V | 12.5 mV |
 | 0.325 to 0.6 V | 25 mV |
 | 0.65 to 1.2 V | 50 mV |
-| 1.3 V to the supply | 100 mV | PMOS tables are stored as magnitudes. Each section runs at the temperature and supply of the locked sign-off corner that uses it.
+| 1.3 V to the supply | 100 mV |
 
-| section | temperature | supply |
-|---|---|---|
-| mos_tt | 27 C | 3.3 V |
-| mos_ss | 125 C | 3.0 V |
-| mos_ff | -40 C | 3.3 V |
+PMOS tables are stored as magnitudes.
 
-`--temp` overrides the temperature for a corner crossing, and the table is then named by the temperature it was run at. Runs go in parallel, up to one per core (`--workers`), and print a line as each finishes.
+A section is swept at every distinct temperature and supply of the locked sign-off corners (signoff/miller.limits.toml) whose process it models. Corners with the same conditions share a table, and a section that no locked corner uses is refused.
+
+| section | temperature | supply | corners |
+|---|---|---|---|
+| mos_tt | 27 C | 3.3 V | tt |
+| mos_ss | 125 C | 3.0 V | ss, ss_bcs |
+| mos_ff | -40 C | 3.3 V | ff |
+| mos_ff | 125 C | 3.0 V | ff_hot |
+| mos_sf | 125 C | 3.3 V | sf_hot |
+
+`--temp` sets the temperature of every condition of the sections given, for a corner crossing, and the conditions that then coincide are swept once. Runs go in parallel, up to one per core (`--workers`), and print a line as each finishes.
 
 Every table stores, per um of width, ID, gm, gds, gmb, VTH, VDSAT, PSP's intrinsic cgg, cgs, cgd, cdd and css, the overlaps cgsol, cgdol and cgbov, the junctions cjd and cjs, and the thermal (sid) and flicker (sfl, at 1 Hz) noise current densities, all operating-point variables of the model. Its metadata hold the device, L, section, temperature, supply, width, grid, command, the kit's release heading (from its CHANGELOG) and SHA-256 sums of the model files. A table is written under a temporary name, read back and checked (every analysis at the corner's temperature, every sweep on the grid, every value finite, ID positive for VDS above zero) and only then renamed, so a failed run leaves no table.
 
-The tables are named `{device}_{section}_{temp}C_L{length}.npz`, for example sg13_hv_nmos_mos_ss_125C_L0.45.npz. The full command writes 24 of them, 770 MB in all, and one PNG per device and section with gm/ID against current density, gm/gds and fT against gm/ID.
+The tables are named `{device}_{section}_{temp}C_{supply}V_L{length}.npz`, for example sg13_hv_nmos_mos_ff_125C_3V_L1.npz, so the two conditions of mos_ff never share a name. The full command writes 40 of them (2 devices, 4 lengths and 5 conditions), 1.27 GB in all. One PNG per device and condition, named like the tables without the length (sg13_hv_nmos_mos_ff_125C_3V.png), shows gm/ID against current density, gm/gds and fT against gm/ID.
 
 ## Lookup
 
-`bugsizer.tables.find(folder, device, L, section, temp)` opens a table and refuses one whose temperature or name differs from what was asked for, so the walk can't size the ss corner from a table swept at 27 C (design review R5). `Table.at_gmid(gmid, vds, vsb)` gives VGS, VTH, VDSAT, ID/W, gm/gds, fT, gmb/gm, the capacitances per width with overlaps and junctions, and the noise densities at a gm/ID. Values are interpolated cubically in VDS and VSB, and the target gm/ID is solved on the branch above the peak of gm/ID. A gm/ID beyond the table's reach, or a VDS or VSB off the grid, is refused rather than extrapolated.
+`bugsizer.tables.find(folder, device, L, section, temp, supply)` opens a table and refuses one whose device, section, length, temperature or supply differs from what was asked for, so the walk can't size the ss corner from a table swept at 27 C (design review R5). `bugsizer.tables.for_corner(folder, device, L, corner)` finds the table of a locked sign-off corner by its name (ff_hot gives the mos_ff table at 125 C and 3.0 V), and refuses a name that is not a locked corner. `Table.at_gmid(gmid, vds, vsb)` gives VGS, VTH, VDSAT, ID/W, gm/gds, fT, gmb/gm, the capacitances per width with overlaps and junctions, and the noise densities at a gm/ID. Values are interpolated cubically in VDS and VSB, and the target gm/ID is solved on the branch above the peak of gm/ID. A gm/ID beyond the table's reach, or a VDS or VSB off the grid, is refused rather than extrapolated.
 
 The capacitances of the record are totals:
 
@@ -43,9 +49,9 @@ The capacitances of the record are totals:
 | cdd | intrinsic + cgdol + cjd |
 | css | intrinsic + cgsol + cjs |
 
-doc/check_tables.py compares lookups halfway between grid lines with direct sweeps in 1 mV steps of VGS (NMOS and PMOS at 0.45, 1 and 4 um, every section, 14 VDS and 3 VSB values), and the capacitances of a grid point with AC terminal currents. At commit 6e69ec5 it printed:
+doc/check_tables.py compares lookups halfway between grid lines with direct sweeps in 1 mV steps of VGS (NMOS and PMOS at 0.45, 1 and 4 um, every condition of the table above, 14 VDS and 3 VSB values), and the capacitances of a grid point with AC terminal currents. On the 40 tables, `.venv/bin/python doc/check_tables.py --workers 4` printed:
 
-| quantity | VDS at least 100 mV above VDSAT (22923 points) | VDS within 100 mV of VDSAT (8699 points) |
+| quantity | VDS at least 100 mV above VDSAT (38175 points) | VDS within 100 mV of VDSAT (14506 points) |
 |---|---|---|
 | ID/W | -0.35% | +0.26% |
 | VGS | -0.01% | +0.01% |
@@ -58,7 +64,7 @@ doc/check_tables.py compares lookups halfway between grid lines with direct swee
 | sid | -0.33% | +0.24% |
 | sfl | -0.63% | +0.51% |
 
-Points 100 mV or more below VDSAT, and points within 5% of the gm/ID peak, where the lookup can't pin the bias, are not compared. The first grid (VDS in 50 mV steps, doc/check_tables.py at commit 4f1e832) missed 1% in saturation for cgd (-2.4%), gm/gds (+1.6%) and cdd (-1.1%) of the 4 um PMOS near VDS 0.275 V, and by up to 76% near VDSAT, which is why the VDS steps were refined. Against the AC currents at 1 um, |VGS| 1 V and |VDS| 1.5 V, the table's cdd is 2.1% low for NMOS (14 aF/um, a drain-source capacitance that PSP reports in no operating-point variable) and 0.5% low for PMOS, and css is 3.9% (NMOS) and 1.2% (PMOS) high, for a reason not yet found.
+Every worst point lies at ff, -40 C, and every figure equals that of the 24 tables at commit 6e69ec5, so the conditions at 125 C added no worse point. Points 100 mV or more below VDSAT, and points within 5% of the gm/ID peak, where the lookup can't pin the bias, are not compared. The first grid (VDS in 50 mV steps, doc/check_tables.py at commit 4f1e832) missed 1% in saturation for cgd (-2.4%), gm/gds (+1.6%) and cdd (-1.1%) of the 4 um PMOS near VDS 0.275 V, and by up to 76% near VDSAT, which is why the VDS steps were refined. Against the AC currents at 1 um, |VGS| 1 V and |VDS| 1.5 V, the table's cdd is 2.1% low for NMOS (14 aF/um, a drain-source capacitance that PSP reports in no operating-point variable) and 0.5% low for PMOS, and css is 3.9% (NMOS) and 1.2% (PMOS) high, for a reason not yet found.
 
 tests/test_characterise.py compares a table point with a separate ngspice operating point (gm and gds) and AC run (cgg), and gm/ID in deep weak inversion with 1/(n UT) from the subthreshold slope of the same sweep (0.8% apart for NMOS at 0.45 um, ss).
 
@@ -91,4 +97,6 @@ The coefficients above are those of `make tables` at commit dc6db19.
 | one plain ngspice DC sweep of the same grid, one device | 8.3 s |
 | ratio | 11.4 |
 
-The target is the full command within 2 minutes on 2 cores. Both times were measured in one run of `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 6e69ec5, while other jobs ran on the machine's other cores. A second run straight after took 95.9 s beside a plain sweep of 6.2 s. With every core of this machine (nproc 8), `make tables` took 39.7 s at the same commit.
+The target is the full command within 2 minutes on 2 cores. Both times were measured for the 24 tables of mos_tt, mos_ss and mos_ff in one run of `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 6e69ec5, while other jobs ran on the machine's other cores. A second run straight after took 95.9 s beside a plain sweep of 6.2 s. With every core of this machine (nproc 8), `make tables` took 39.7 s at the same commit.
+
+The 40 tables have not been timed on 2 cores yet. The command of `make tables` with `--workers 4` added took 106.4 s for the 40 tables, the fit and the plots (46 ngspice runs), and wrote its last table after 85.1 s, while other simulations ran on the machine.
