@@ -1,12 +1,17 @@
+import importlib.util
 import shutil
+
 import pytest
 
-from bugsizer import design, netlist, ngspice
+from bugsizer import design, hypotheses, netlist, ngspice
 from bugsizer.files import locked_corners
 
-from conftest import HAND_POINT
+from conftest import HAND_POINT, ROOT
 
 CORNERS = locked_corners()
+SPEC = importlib.util.spec_from_file_location("sweep", ROOT / "specs" / "hand" / "sweep.py")
+sweep = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sweep)
 
 
 def unit_sum(name, point, path=""):
@@ -22,7 +27,7 @@ def follower(tmp_path, corner, extra, control):
     point = design.load(tmp_path / "design.toml")
     vdd = CORNERS[corner]["vdd"]
     deck = (f"* hand point in a follower at {corner}\n"
-            + ngspice.corner_header(corner, CORNERS[corner]["temp"])
+            + ngspice.corner_header(corner)
             + f".include {tmp_path / 'miller.spice'}\n"
             f"vdd vdd 0 {vdd}\nibias ibias 0 10u\nvp inp 0 {vdd / 2}\n"
             "xdut inp out out ibias vdd 0 miller\ncl out 0 10p\n" + extra
@@ -30,7 +35,7 @@ def follower(tmp_path, corner, extra, control):
     return point, ngspice.figures(ngspice.run(deck, tmp_path / "run"))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_gm_of_the_hand_point_in_the_whole_core(tmp_path, corner):
     """Second simulation: gm1 and gm5 of the typed point against the whole core."""
     point, values = follower(tmp_path, corner, "", lambda point: (
@@ -55,18 +60,56 @@ def test_gbw_at_ss_has_the_margin_of_review_r1(tmp_path):
     assert values["gbw_mhz"] >= 11.0
 
 
-def test_rc_is_one_over_gm5_at_tt(tmp_path):
-    """Review R2: the drawn rppd against 1/gm5 of the whole core at tt, within 3%."""
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_gm5_against_a_single_device_run(tmp_path, corner):
+    """Review R9: the hand point's gm5 against M5 alone at I5 and VDS = VDD/2, within 3%."""
+    point = design.load(HAND_POINT)
+    mos, vdd = point.mos("M5"), CORNERS[corner]["vdd"]
+    units = "".join(f"xm{index} d g 0 0 {mos.kind} w={mos.unit_w_um:g}u l={mos.l_um:g}u ng={mos.ng}\n"
+                    for index in range(mos.units))
+    gm = " + ".join(f"@n.xm{index}.n{mos.kind}[gm]" for index in range(mos.units))
+
+    # the gate follows the drain, so M5 takes I5 at VDS = VDD/2
+    deck = (f"* M5 alone at {corner}\n" + ngspice.corner_header(corner)
+            + f"i5 0 d {point.currents['i5_ua']}u\nvref ref 0 {vdd / 2}\negate g 0 d ref 100\n" + units
+            + f".control\nop\nlet gm5_ms = 1000*({gm})\nlet vds = v(d)\nprint gm5_ms\nprint vds\n"
+            ".endc\n.end\n")
+    values = ngspice.figures(ngspice.run(deck, tmp_path))
+    assert values["vds"] == pytest.approx(vdd / 2, abs=0.02)
+    assert point.predictions[corner]["gm5_ms"] == pytest.approx(values["gm5_ms"], rel=0.03)
+
+
+HOT_BCS = [name for name, table in CORNERS.items()
+           if table.get("res") == "bcs" and table["temp"] == max(table["temp"] for table in CORNERS.values())]
+
+
+@pytest.mark.parametrize("corner", HOT_BCS)
+def test_rc_rule_against_the_whole_core(tmp_path, corner):
+    """Review R8, R9: the drawn rppd at bcs and 125 C against 1/gm5 of the whole core there.
+
+    mos_ss at 125 C and 3.0 V is the MOS of both ss and ss_bcs, so ss_bcs stands for the largest 1/gm5.
+    """
     rc = design.load(HAND_POINT).passives["RC"]
-    _, values = follower(tmp_path, "tt", f"xr a 0 0 rppd w={rc.w_um}u l={rc.l_um}u b=0\nir 0 a 1m\n",
-                         lambda point: (
+    resistor = f"xr a 0 0 rppd w={rc.w_um}u l={rc.l_um}u b=0\nir 0 a 1m\n"
+    _, values = follower(tmp_path, corner, resistor, lambda point: (
         f"let gm5 = {unit_sum('M5', point)}\n"
         "let rc_ohm = v(a)/1m\nlet inverse_gm5_ohm = 1/gm5\n"
         "print rc_ohm\nprint inverse_gm5_ohm\n"))
-    assert values["rc_ohm"] == pytest.approx(values["inverse_gm5_ohm"], rel=0.03)
+    rule = hypotheses.zero_rule(values["rc_ohm"], {corner: values["inverse_gm5_ohm"]})
+    assert not rule.failed
+    assert rule.margin > 0.1
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_hand_sweep_refuses_an_rc_that_breaks_the_rule(tmp_path, monkeypatch, hand_data, write_point):
+    """The hand sweep stops with the rule's shortfall for the first point's RC (3.8 um, 264 ohm)."""
+    hand_data["device"]["RC"]["l_um"] = 3.8
+    monkeypatch.setattr(sweep, "POINT", write_point(hand_data))
+    monkeypatch.setattr(sweep, "WORK", tmp_path / "hand")
+    with pytest.raises(SystemExit, match="breaks the rule by 36"):
+        sweep.main()
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_vgs5_follows_vgs3(tmp_path, corner):
     """Review R3: M5 short with VGS5 = VGS3; in the follower the two gates sit within 20 mV."""
     point, values = follower(tmp_path, corner, "", lambda point: (

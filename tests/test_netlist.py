@@ -59,7 +59,7 @@ def test_passive_nodes(built):
     rc = next(line for line in core if line.startswith("XRC "))
     assert cc.split()[1:4] == ["NZ", "OUT", "cap_cmim"]
     assert rc.split()[1:5] == ["N2", "NZ", "VSS", "rppd"]
-    assert "w=4u" in rc and "l=3.8u" in rc
+    assert "w=4u" in rc and "l=6.4u" in rc
 
 
 def test_no_multiplier_anywhere(built):

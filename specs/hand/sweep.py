@@ -1,9 +1,4 @@
-"""Single-device sweeps behind the hand design point (specs/miller-hand.toml).
-
-Run from the project root: python3 specs/hand/sweep.py
-"""
-import os
-import subprocess
+import functools
 import sys
 import tomllib
 from pathlib import Path
@@ -13,39 +8,43 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from bugsizer import hypotheses, kit, ngspice  # noqa: E402
 from bugsizer.files import locked_corners  # noqa: E402
+
 WORK = ROOT / "build" / "hand"
+POINT = ROOT / "specs" / "miller-hand.toml"
 WIDTH_UM = 10.0
-SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+RC_MARGIN = 1.2  # RC at bcs, hot, over the largest 1/gm5
 
 
 def corners():
-    return {name: (corner["temp"], corner["vdd"]) for name, corner in locked_corners().items()}
+    return locked_corners()
 
 
 def sweep(kind, length, corner, vds, vsb, width=WIDTH_UM, ng=1):
     """ID and gm against |VGS| of one device (10 um unless given), VDS and VSB held."""
-    temp, vdd = corners()[corner]
-    name = f"{kind}_w{width:g}_ng{ng}_l{length:g}_{corner}_vsb{vsb:.2f}"
+    section = ngspice.sections(corner)[0]
+    temp, vdd = corners()[corner]["temp"], corners()[corner]["vdd"]
+    return _sweep(kind, length, section, temp, vdd, round(vds, 6), round(vsb, 6), width, ng)
+
+
+@functools.cache
+def _sweep(kind, length, section, temp, vdd, vds, vsb, width, ng):
+    name = f"{kind}_w{width:g}_ng{ng}_l{length:g}_{section}_{temp:g}C_{vdd:g}V_vds{vds:.3f}_vsb{vsb:.3f}"
     if kind == "pmos":
         bias = (f"vs s 0 {vdd}\nvb b 0 {vdd + vsb}\nvd d 0 {vdd - vds}\nvg g 0 {vdd}\n")
         analysis = f"dc vg {vdd} {vdd - 2.0} -0.002\nlet id = -i(vs)\nlet vgs = {vdd} - v(g)"
     else:
         bias = f"vs s 0 0\nvb b 0 {-vsb}\nvd d 0 {vds}\nvg g 0 0\n"
         analysis = "dc vg 0 2.0 0.002\nlet id = i(vs)\nlet vgs = v(g)"
-    deck = (f"* {kind} sweep, L {length} um, corner {corner}\n"
-            f".lib cornerMOShv.lib {SECTION[corner]}\n.temp {temp}\n{bias}"
+    deck = (f"* {kind} sweep, L {length} um, {section}, {temp:g} C\n"
+            f".lib cornerMOShv.lib {section}\n.temp {temp}\n{bias}"
             f"xm1 d g s b sg13_hv_{kind} w={width:g}u l={length:g}u ng={ng}\n"
             f".control\n{analysis}\nwrdata {name}.txt vgs id\n.endc\n.end\n")
     folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(_spiceinit().read_text() + "\nset num_threads=1\n")
-    (folder / "sweep.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    if result.returncode or not (folder / f"{name}.txt").is_file():
-        sys.exit(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    ngspice.run(deck, folder, "sweep")
+    if not (folder / f"{name}.txt").is_file():
+        raise ngspice.NgspiceError(f"ngspice wrote no {name}.txt in {folder}")
     data = np.loadtxt(folder / f"{name}.txt")
     vgs, current = data[:, 1], data[:, 3]
     keep = (current > 1e-12) & (vgs > 0.2)
@@ -53,8 +52,16 @@ def sweep(kind, length, corner, vds, vsb, width=WIDTH_UM, ng=1):
     return vgs, current, np.gradient(current, vgs)
 
 
-def _spiceinit():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+def resistance(rc, res, temp):
+    """The rppd of the design point at a resistor section and temperature, heads included (ohm)."""
+    name = f"rppd_w{rc['w_um']:g}_l{rc['l_um']:g}_{res}_{temp:g}C"
+    deck = (f"* {name}\n.lib cornerRES.lib {res}\n.temp {temp:g}\n"
+            f"ir 0 a 1m\nxr a 0 0 rppd w={rc['w_um']:g}u l={rc['l_um']:g}u b=0\n"
+            ".control\nop\nlet rc_ohm = v(a) / 1m\nprint rc_ohm\n.endc\n.end\n")
+    values = ngspice.figures(ngspice.run(deck, WORK / name, "rppd"))
+    if "rc_ohm" not in values:
+        raise ngspice.NgspiceError(f"the rppd deck in {WORK / name} printed no rc_ohm")
+    return values["rc_ohm"]
 
 
 def at_density(kind, length, corner, density_ua_um, vds=1.0, vsb=0.0):
@@ -91,8 +98,7 @@ def draw_shifts(kind, mos, corner, current_ua, vds, vsb, length_draw_um, width_d
 
 def mismatch_coefficients():
     """Per-instance one-sigma draws of the kit's HV MOS mismatch section."""
-    path = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-            / "sg13g2_moshv_mismatch.lib")
+    path = kit.root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
     values = {}
     for line in path.read_text().splitlines():
         words = line.replace("=", " ").split()
@@ -128,13 +134,13 @@ def offset_budget(device, currents, ratio1, ratio3, vsb1):
     return terms
 
 
-def main():
-    point = tomllib.loads((ROOT / "specs" / "miller-hand.toml").read_text())
-    device = point["device"]
-    current = point["current"]
+def corner_rows(device, current):
+    """Bias, gm/ID and gm of the pair, mirror, M5 and M8 at every locked corner."""
     half = current["i0_ua"] / 2
-    rows = []
-    for corner, (temp, vdd) in corners().items():
+    rows = {}
+    for corner, table in corners().items():
+        vdd = table["vdd"]
+
         # pair at its own source-bulk voltage, common mode at VDD/2
         vsb = 0.6
         for _ in range(3):
@@ -148,18 +154,62 @@ def main():
                                   current["i5_ua"] / device["M5"]["w_um"], vds=vdd / 2)
         vsg8, ratio8 = at_density("pmos", device["M8"]["l_um"], corner,
                                   current["ibias_ua"] / device["M8"]["w_um"], vds=0.9)
-        gm1 = ratio1 * half * 1e-3
-        gm5 = ratio5 * current["i5_ua"] * 1e-3
-        if corner == "tt":
-            budget = offset_budget(device, current, ratio1, ratio3, vsb)
-        rows.append((corner, temp, vdd, vsg1, vsb, ratio1, gm1, vgs3, ratio3,
-                     density5 * device["M5"]["w_um"], vgs5, ratio5, gm5, vsg8, ratio8))
+        rows[corner] = {
+            "temp": table["temp"], "vdd": vdd, "vsg1": vsg1, "vsb1": vsb, "ratio1": ratio1,
+            "gm1": ratio1 * half * 1e-3, "vgs3": vgs3, "ratio3": ratio3,
+            "i5_at_vgs3": density5 * device["M5"]["w_um"], "vgs5": vgs5, "ratio5": ratio5,
+            "gm5": ratio5 * current["i5_ua"] * 1e-3, "vsg8": vsg8, "ratio8": ratio8,
+        }
+    return rows
+
+
+def rule_conditions():
+    """The rppd's section and temperature of the RC rule: bcs at the hottest locked corner."""
+    return "res_bcs", max(table["temp"] for table in corners().values())
+
+
+def main():
+    point = tomllib.loads(POINT.read_text())
+    device, current = point["device"], point["current"]
+    rows = corner_rows(device, current)
+
     print("| corner | T (C) | VDD (V) | VSG1 (V) | VSB1 (V) | gm1/ID | gm1 (mS) | VGS3 (V) | gm3/ID "
           "| I5 at VGS3 (uA) | VGS5 (V) | gm5/ID | gm5 (mS) | VSG8 (V) | gm8/ID |")
     print("|" + "---|" * 15)
-    for row in rows:
-        print("| {} | {} | {} | {:.3f} | {:.3f} | {:.2f} | {:.3f} | {:.3f} | {:.2f} | {:.0f} | {:.3f} "
-              "| {:.2f} | {:.2f} | {:.3f} | {:.2f} |".format(*row))
+    for corner, row in rows.items():
+        print(f"| {corner} | {row['temp']:g} | {row['vdd']:g} | {row['vsg1']:.3f} | {row['vsb1']:.3f} "
+              f"| {row['ratio1']:.2f} | {row['gm1']:.3f} | {row['vgs3']:.3f} | {row['ratio3']:.2f} "
+              f"| {row['i5_at_vgs3']:.0f} | {row['vgs5']:.3f} | {row['ratio5']:.2f} | {row['gm5']:.2f} "
+              f"| {row['vsg8']:.3f} | {row['ratio8']:.2f} |")
+
+    # ZERO, RC AGAINST 1/GM5
+    rc = device["RC"]
+    inverse = {corner: 1e3 / row["gm5"] for corner, row in rows.items()}
+    at_corner = {corner: resistance(rc, ngspice.sections(corner)[1], corners()[corner]["temp"])
+                 for corner in rows}
+    section, hot = rule_conditions()
+    typical = resistance(rc, "res_typ", 27)
+    rule_value = resistance(rc, section, hot)
+    print()
+    print("| corner | resistor | 1/gm5 (ohm) | RC (ohm) | RC gm5 | zero |")
+    print("|---|---|---|---|---|---|")
+    for row in hypotheses.zero_at_corners(at_corner, inverse):
+        corner = row.name.removeprefix("zero at ")
+        print(f"| {corner} | {ngspice.sections(corner)[1]}, {corners()[corner]['temp']:g} C "
+              f"| {row.found:.0f} | {row.limit:.0f} | {row.limit / row.found:.2f} "
+              f"| {'right half-plane' if row.failed else 'left half-plane'} |")
+    rule = hypotheses.zero_rule(rule_value, inverse)
+    needed = rule.found * typical / rule_value
+    print()
+    print(f"RC {rc['w_um']:g} um x {rc['l_um']:g} um: {typical:.0f} ohm typical at 27 C, "
+          f"{rule_value:.0f} ohm at {section} and {hot:g} C")
+    print(f"rule: RC at {section}, {hot:g} C = {rule.limit:.0f} ohm against the largest 1/gm5 "
+          f"= {rule.found:.0f} ohm ({rule.assumed.split(' at ')[-1]}), margin {rule.margin:+.1%}, "
+          f"{'FAILED' if rule.failed else 'holds'}")
+    print(f"typical RC for the rule: at least {needed:.0f} ohm, {RC_MARGIN:g} times that is "
+          f"{RC_MARGIN * needed:.0f} ohm")
+
+    budget = offset_budget(device, current, rows["tt"]["ratio1"], rows["tt"]["ratio3"], rows["tt"]["vsb1"])
     print()
     print("| offset term at tt | sigma (mV) |")
     print("|---|---|")
@@ -167,6 +217,8 @@ def main():
         print(f"| {term} | {value:.3f} |")
     total = np.sqrt(sum(value ** 2 for value in budget.values()))
     print(f"| total | {total:.3f} |")
+    if rule.failed:
+        sys.exit(f"the hand point's RC breaks the rule by {-rule.margin:.1%}")
 
 
 if __name__ == "__main__":
