@@ -3,7 +3,7 @@ BUGSIZER = $(VENV)/bin/bugsizer
 BUILD = build/miller
 POINT ?= specs/miller-hand.toml
 
-.PHONY: all tables design netlist layout signoff test cells pictures clean
+.PHONY: all tables design netlist layout signoff prelayout hand crossings test cells pictures clean
 
 all: signoff
 
@@ -13,7 +13,7 @@ $(BUGSIZER): pyproject.toml
 	touch $@
 
 tables: $(BUGSIZER)
-	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff
+	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
 
 design: $(BUGSIZER)
 	$(BUGSIZER) design $(POINT) $(BUILD)
@@ -26,6 +26,22 @@ layout: design
 
 signoff: tables netlist layout
 	signoff run signoff/miller.toml
+	$(MAKE) prelayout
+
+# Own check: the extracted core with the kit's pre_layout flag restored
+prelayout: $(BUGSIZER)
+	$(BUGSIZER) prelayout build/signoff/miller/netlists/miller.spice
+
+# Hand point: single-device sweeps, the RC rule and the offset budget
+hand: $(BUGSIZER)
+	$(VENV)/bin/python specs/hand/sweep.py
+
+# Corner crossings, outside CI; the run's verdict counts for nothing, because the
+# study judges only the loop, gain and supply figures that its table prints
+crossings: netlist layout
+	$(VENV)/bin/python doc/crossings.py config signoff/crossings.toml
+	-signoff run signoff/crossings.toml --only spec
+	$(VENV)/bin/python doc/crossings.py table build/signoff/crossings/spec/values.csv
 
 test: $(BUGSIZER)
 	$(VENV)/bin/pytest -q

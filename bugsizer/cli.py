@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import design
+from . import design, files
 
 
 def _design(args):
@@ -72,12 +72,32 @@ def _size(args):
     print(f"wrote {folder / 'design.toml'}")
 
 
+def _prelayout(args):
+    from . import prelayout
+    changed, verdicts = prelayout.check(args.netlist, args.out, workers=args.workers)
+    print()
+    print("| row | limit | worst | corner | CL | margin | status |")
+    print("|---|---|---|---|---|---|---|")
+    for verdict in verdicts:
+        row = verdict.row
+        print(f"| {row.name} | at least {row.limit:g} {row.unit} | {verdict.worst:.4g} {row.unit} "
+              f"| {verdict.corner} | {verdict.load} | {verdict.worst - row.limit:+.3g} {row.unit} "
+              f"| {'met' if verdict.met else 'MISSED'} |")
+    missed = [verdict.row.name for verdict in verdicts if not verdict.met]
+    if missed:
+        print(f"pre_layout check FAILED: {', '.join(missed)} missed with pre_layout=1")
+        return 1
+    print(f"pre_layout check passed: {len(verdicts)} rows met at every locked corner "
+          f"with pre_layout=1 on {changed} MOS instances")
+    return 0
+
+
 def _errors():
     """Errors that carry a message for the user rather than a trace."""
-    from . import bench, characterise, kit, mismatch, models, ngspice, spec, tables
+    from . import bench, characterise, kit, mismatch, models, ngspice, prelayout, spec, tables
     return (design.DesignError, kit.KitError, ngspice.NgspiceError, bench.BenchError,
             characterise.CharacteriseError, tables.TableError, mismatch.MismatchError,
-            spec.SpecError, models.ModelError)
+            spec.SpecError, models.ModelError, prelayout.CheckError, files.LimitsError)
 
 
 def main(argv=None):
@@ -108,21 +128,29 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="gm/ID tables and mismatch coefficients from the kit's models")
     command.add_argument("--device", type=_list, required=True, help="sg13_hv_nmos,sg13_hv_pmos")
     command.add_argument("--L", type=_lengths, required=True, help="lengths in um, such as 0.45,1,2,4")
-    command.add_argument("--corners", type=_list, required=True, help="kit sections, such as mos_tt,mos_ss,mos_ff")
-    command.add_argument("--temp", type=float, help="temperature in C for a corner crossing")
+    command.add_argument("--corners", type=_list, required=True,
+                         help="kit sections, such as mos_tt,mos_ss,mos_ff,mos_sf, each swept at every "
+                              "temperature and supply of the locked corners that use it")
+    command.add_argument("--temp", type=float,
+                         help="temperature in C for a corner crossing, in place of that of every corner")
     command.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     command.add_argument("--samples", type=int, default=200, help="Monte Carlo pairs per area, 0 to skip the fit")
     command.add_argument("--seed", type=int, default=11, help="mismatch seed")
     command.set_defaults(run=_characterise)
 
+    command = commands.add_parser("prelayout", help="the loop bench on an extracted netlist with pre_layout=1")
+    command.add_argument("netlist", help="extracted core, such as build/signoff/miller/netlists/miller.spice")
+    command.add_argument("--out", default="build/prelayout", help="run folder (default build/prelayout)")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
+    command.set_defaults(run=_prelayout)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except _errors() as error:
         print(f"bugsizer: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

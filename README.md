@@ -9,9 +9,9 @@ The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V t
 The machine needs Python 3.11 as `python3`, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs the rest (make and rsync from Debian, the Python packages into .venv) and then runs the two commands below.
 
     make test        # pytest: design point, netlist, layout, benches, tables, walk
-    make signoff     # tables, design point, netlist, layout, then signoff run signoff/miller.toml
+    make signoff     # tables, design point, netlist, layout, signoff run signoff/miller.toml, then make prelayout
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. The core is extracted with wire resistance, and our own pre_layout check runs after the sign-off run and fails CI when gbw or phase_margin misses its limit there (its 'tool:' row in signoff/pending says why it stands in).
 
 ## Commands
 
@@ -22,6 +22,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bugsizer design specs/miller-hand.toml build/miller` | a typed design point | build/miller/design.toml, after checking it |
 | `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice |
 | `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds |
+| `bugsizer prelayout build/signoff/miller/netlists/miller.spice` (`make prelayout`) | the core extracted by `signoff run`, the locked limits | the loop bench at every locked corner with the kit's pre_layout=1 restored, the gbw and phase_margin rows held to their limits |
+| `make hand` (specs/hand/sweep.py) | specs/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
+| `make crossings` (doc/crossings.py) | the locked limits, the core | signoff/crossings.toml, `signoff run` of it at every crossing (outside CI), the table of doc/crossings.md |
 
 The netlist writer and the layout generator read the design point independently, so LVS compares two separate paths from the same numbers. The committed schematics in cells/ are generated (`make cells`) and must equal a fresh build (`[[rebuilt]]` in signoff/miller.toml).
 
