@@ -13,13 +13,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bugsizer.files import locked_corners  # noqa: E402
+
 RUNS = ROOT / "build" / "signoff" / "miller" / "spec" / "supply"
 
 
 def main():
     png = sys.argv[1]
-    figure, axes = plt.subplots(1, 3, sharey=True, figsize=(10, 3.6))
-    for axis, corner in zip(axes, ("tt", "ss", "ff")):
+    corners = list(locked_corners())
+    rows = (len(corners) + 2) // 3
+    figure, axes = plt.subplots(rows, 3, sharey=True, squeeze=False, figsize=(10, 3.2 * rows))
+    axes = axes.ravel()
+    for axis, corner in zip(axes, corners):
         path = RUNS / corner / "supply_startup.txt"
         if not path.is_file():
             sys.exit(f"{path} is missing: run signoff run signoff/miller.toml first")
@@ -31,7 +38,10 @@ def main():
         axis.set_title(corner)
         axis.set_xlabel("time (us)")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("voltage (V)")
+    for axis in axes[len(corners):]:
+        axis.set_visible(False)
+    for axis in axes[::3]:
+        axis.set_ylabel("voltage (V)")
     axes[0].legend(loc="center right")
     figure.tight_layout()
     figure.savefig(png, dpi=110)

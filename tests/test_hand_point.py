@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from bugsizer import design, hypotheses, netlist, ngspice
+from bugsizer import bench, design, hypotheses, netlist, ngspice
 from bugsizer.files import locked_corners
 
 from conftest import HAND_POINT, ROOT
@@ -143,3 +143,14 @@ def test_offset_sigma_against_monte_carlo(tmp_path):
         offsets = np.array(list(pool.map(sample, range(1001, 1201))))
     assert len(set(offsets)) == len(offsets)
     assert offsets.std(ddof=1) == pytest.approx(point.predictions["tt"]["offset_sigma_mv"], rel=0.10)
+
+
+@pytest.mark.parametrize("corner", HOT_BCS)
+def test_gm5_third_misses_the_phase_margin_when_hot(tmp_path, corner):
+    """Review R9: with gm5 a third and RC three times, the loop bench at schematic level misses
+    60 deg when hot with bcs passives, so the rule's larger RC does not hide the gm5_factor fault."""
+    shutil.copyfile(ROOT / "tests" / "cases" / "hand_gm5_third.toml", tmp_path / "design.toml")
+    netlist.write(tmp_path)
+    values = bench.run(ROOT / "benches" / "loop.sp", tmp_path / "miller.spice", corner, tmp_path / "run",
+                       cload="10p")
+    assert values["pm_deg"] < 55
