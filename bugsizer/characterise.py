@@ -52,13 +52,7 @@ class Grid:
 
 
 def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        number = math.nan
-    if isinstance(value, bool) or not math.isfinite(number):
-        raise CharacteriseError(f"{what} {value!r} is not a number")
-    return number
+    return tables.number(value, what, CharacteriseError)
 
 
 def section_conditions(section, temp=None):

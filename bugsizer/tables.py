@@ -124,19 +124,20 @@ def _condition(temp, supply):
     return f"{temp:g} C and {supply:g} V"
 
 
-def _number(value, what):
+def number(value, what, error=None):
+    """A finite number, or `error` (TableError unless given) naming what it should have been."""
     try:
-        number = float(value)
+        found = float(value)
     except (TypeError, ValueError):
-        number = math.nan
-    if isinstance(value, bool) or not math.isfinite(number):
-        raise TableError(f"{what} {value!r} is not a number")
-    return number
+        found = math.nan
+    if isinstance(value, bool) or not math.isfinite(found):
+        raise (error or TableError)(f"{what} {value!r} is not a number")
+    return found
 
 
 def find(folder, device, length, section, temp, supply):
     """The table of one device, length and section in a folder, refused at another temperature or supply."""
-    length, temp, supply = (_number(value, name) for value, name in
+    length, temp, supply = (number(value, name) for value, name in
                             ((length, "L"), (temp, "temperature"), (supply, "supply")))
     folder = Path(folder)
     path = folder / table_name(device, section, temp, supply, length)
@@ -170,8 +171,8 @@ def for_corner(folder, device, length, corner):
         raise TableError(f"no locked sign-off corner {corner!r} "
                          f"(the locked corners are {', '.join(corners)})")
     found = corners[corner]
-    temp = _number(found.get("temp"), f"locked corner {corner!r}: temperature")
-    supply = _number(found.get("vdd"), f"locked corner {corner!r}: supply")
+    temp = number(found.get("temp"), f"locked corner {corner!r}: temperature")
+    supply = number(found.get("vdd"), f"locked corner {corner!r}: supply")
     return find(folder, device, length, f"mos_{found.get('process')}", temp, supply)
 
 
