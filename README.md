@@ -2,7 +2,7 @@
 
 bugsizer sizes a two-stage Miller op-amp on IHP SG13G2 from a written specification, and carries the design point through schematic and layout to sign-off. The block it builds is the proof: CI draws it from the design point on every run and judges it with `signoff`.
 
-The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V to 3.3 V. The specification is locked in signoff/miller.limits.toml. The design note is doc/miller.md, the device tables are described in doc/characterise.md and the sizing walk in doc/sizing.md.
+The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V to 3.3 V. The specification is locked in signoff/miller.limits.toml. The design note is doc/miller.md, the device tables are described in doc/characterise.md, the sizing walk in doc/sizing.md and the corner-crossing study in doc/crossings.md.
 
 ## On a fresh machine
 
@@ -17,7 +17,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | command | reads | writes |
 |---|---|---|
-| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff` | the kit's models, the locked corners | build/tables: gm/ID tables, mismatch fits, plots |
+| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners, mismatch fits, plots |
 | `bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml` | specification, process parameters and choices | the printed walk and hypotheses, build/miller/design.toml |
 | `bugsizer design specs/miller-hand.toml build/miller` | a typed design point | build/miller/design.toml, after checking it |
 | `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice |

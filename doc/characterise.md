@@ -49,7 +49,7 @@ The capacitances of the record are totals:
 | cdd | intrinsic + cgdol + cjd |
 | css | intrinsic + cgsol + cjs |
 
-doc/check_tables.py compares lookups halfway between grid lines with direct sweeps in 1 mV steps of VGS (NMOS and PMOS at 0.45, 1 and 4 um, every condition of the table above, 14 VDS and 3 VSB values), and the capacitances of a grid point with AC terminal currents. On the 40 tables, `.venv/bin/python doc/check_tables.py --workers 4` printed:
+doc/check_tables.py compares lookups halfway between grid lines with direct sweeps in 1 mV steps of VGS (NMOS and PMOS at 0.45, 1 and 4 um, every condition of the table above, 14 VDS and 3 VSB values), and the capacitances of a grid point with AC terminal currents. On the 40 tables, `.venv/bin/python doc/check_tables.py --workers 4` printed, run on the sources of commit 463ddf8 before they were committed:
 
 | quantity | VDS at least 100 mV above VDSAT (38175 points) | VDS within 100 mV of VDSAT (14506 points) |
 |---|---|---|
@@ -99,4 +99,4 @@ The coefficients above are those of `make tables` at commit dc6db19.
 
 The target is the full command within 2 minutes on 2 cores. Both times were measured for the 24 tables of mos_tt, mos_ss and mos_ff in one run of `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 6e69ec5, while other jobs ran on the machine's other cores. A second run straight after took 95.9 s beside a plain sweep of 6.2 s. With every core of this machine (nproc 8), `make tables` took 39.7 s at the same commit.
 
-The 40 tables have not been timed on 2 cores yet. The command of `make tables` with `--workers 4` added took 106.4 s for the 40 tables, the fit and the plots (46 ngspice runs), and wrote its last table after 85.1 s, while other simulations ran on the machine.
+The same benchmark for the 40 tables of the six locked corners, `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 13a7504, took 130.9 s (46 ngspice runs) beside a plain sweep of 5.8 s, a ratio of 22.6 for 40 tables instead of 24. That misses the 2-minute target by 11 s, while other jobs ran on the machine's other cores. The command of `make tables` with `--workers 4` added took 106.4 s for the 40 tables, the fit and the plots, and wrote its last table after 85.1 s, also beside other simulations.
