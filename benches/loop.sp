@@ -29,14 +29,23 @@ let iy = ac2.i(vprobe)
 let loop_gain = ((iy - 1) * vx - vy * iy) / ((2 - iy) * vx - vy + vy * iy)
 let loop_db = db(loop_gain)
 let loop_phase = 180 * cph(loop_gain) / pi
-meas ac unity when loop_db = 0 fall = 1
-meas ac phase_at_unity find loop_phase when loop_db = 0 fall = 1
-meas ac loop_gain_db find loop_db at = 1
+* The last crossing: a resonance past the first one can lift the loop over 0 dB again
+meas ac unity when loop_db = 0 fall = last
+meas ac phase_at_unity find loop_phase when loop_db = 0 fall = last
+meas ac gain_at_1hz find loop_db at = 1
+meas ac phase_at_1hz find loop_phase at = 1
 let gbw_mhz = unity / 1e6
 let pm_deg = 180 + phase_at_unity
-print gbw_mhz
-print pm_deg
-print loop_gain_db
+let loop_gain_db = gain_at_1hz
 wrdata loop_bode.txt loop_db loop_phase
+* SENSE: a negative-feedback loop reads near 0 deg at 1 Hz (the core -0.05 at tt, its dominant pole near 1 kHz), a
+* swapped one 180; only two poles under 1 Hz would lag a right loop by 90. Past 90 no figure is printed.
+if abs(phase_at_1hz) lt 90
+  print gbw_mhz
+  print pm_deg
+  print loop_gain_db
+else
+  echo Error: loop phase at 1 Hz is $&phase_at_1hz deg and not within 90 deg of 0 - positive feedback: are INP and INN swapped?
+end
 .endc
 .end

@@ -15,11 +15,10 @@ import numpy as np
 from spicelib import RawRead
 
 from . import kit, ngspice, tables
-from .design import MIN_LENGTH_UM
+from .design import MAX_LENGTH_UM, MIN_LENGTH_UM
 from .files import locked_corners
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
-MAX_LENGTH_UM = 10.0  # valid range of the kit's HV models
 WIDTH_UM = 10.0
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
 OPERATING_POINT = {

@@ -8,6 +8,7 @@ from .files import read_toml
 MOS_KINDS = {"sg13_hv_pmos", "sg13_hv_nmos"}
 PASSIVE_KINDS = {"cap_cmim", "rppd"}
 MIN_LENGTH_UM = {"sg13_hv_pmos": 0.40, "sg13_hv_nmos": 0.45}
+MAX_LENGTH_UM = 10.0  # valid range of the HV models
 MIN_FINGER_UM = 0.30
 GRID_UM = 0.01
 CMIM_MAX_UNIT_PF = 8.0
@@ -111,6 +112,8 @@ def _read_mos(name, table):
     units = _number(where, table, "units", int)
     if l < MIN_LENGTH_UM[kind] - 1e-9:
         raise DesignError(f"{where}: length {l} um is below the kit's minimum of {MIN_LENGTH_UM[kind]} um for {kind}")
+    if l > MAX_LENGTH_UM + 1e-9:
+        raise DesignError(f"{where}: length {l} um is above the kit's maximum of {MAX_LENGTH_UM} um for {kind}")
     if fingers % units:
         raise DesignError(f"{where}: {fingers} fingers do not divide into {units} equal units")
     mos = Mos(name, kind, w, l, fingers, units)

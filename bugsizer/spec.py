@@ -1,11 +1,12 @@
 import math
 import re
 from dataclasses import dataclass
+from decimal import Context, Decimal
 from pathlib import Path
 
 from .files import read_toml
 
-PREFIX = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PREFIX = {"T": 12, "G": 9, "M": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}  # powers of ten
 QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([TGMkmunpf]?)([A-Za-z/]+)\s*$")
 
 # key: (base unit, least, greatest) in base units
@@ -36,7 +37,9 @@ def quantity(text, unit, where):
         raise SpecError(f"{where}: {text!r} is in {given!r}, which is not a unit of {unit}")
     if unit == "deg" and prefix:
         raise SpecError(f"{where}: {text!r} takes no prefix")
-    value = float(number) * PREFIX[prefix]
+    # Scale in decimal so that "3300 mV" is exactly the 3.3 V bound, not a hair above
+    # it. Without traps an absurd exponent gives infinity, refused below.
+    value = float(Decimal(number).scaleb(PREFIX[prefix], Context(traps=[])))
     if not math.isfinite(value):
         raise SpecError(f"{where}: {text!r} is not finite")
     return value
@@ -73,7 +76,10 @@ def load(path):
             raise SpecError(f"{path}: {key} = {table[key]!r} is impossible (expected {least:g} to {greatest:g} {unit})")
         values[key] = value
     if values["vdd_min"] > values["vdd"]:
-        raise SpecError(f"{path}: vdd_min is above vdd")
+        raise SpecError(f"{path}: vdd_min = {table['vdd_min']!r} is above vdd = {table['vdd']!r}")
+
+    # The common mode is one fixed voltage for the whole supply range, so it must fit the lowest.
     if not 0 < values["input_common_mode"] < values["vdd_min"]:
-        raise SpecError(f"{path}: the input common mode must lie inside the supply")
+        raise SpecError(f"{path}: input_common_mode = {table['input_common_mode']!r} must lie strictly "
+                        f"between 0 V and vdd_min = {table['vdd_min']!r}")
     return Specification(path, **values)

@@ -35,6 +35,8 @@ WIDTH = 10.0  # um
 FREQUENCY = 1e3  # Hz
 AC_LENGTH, AC_CORNER = 1.0, "tt"
 AC_VGS, AC_VDS, AC_VSB = 1.0, 1.5, 0.0  # V, magnitudes, on the table's grid
+BOUND = 0.01  # lookup against the direct sweep, every quantity in both groups
+AC_BOUND = 0.05  # cdd and css against the AC currents
 VARIABLES = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "css", "cgsol", "cgdol", "lp_cgbov",
              "cjd", "cjs", "vdss", "sid", "sfl")
 QUANTITIES = {"density": "ID/W", "vgs": "VGS", "gain": "gm/gds", "ft": "fT", "cgg": "cgg",
@@ -251,6 +253,32 @@ def compare_ac(device):
     return {"cdd": (point.cdd, figures["drain"] / WIDTH), "css": (point.css, figures["source"] / WIDTH)}
 
 
+# VERDICT
+
+def misses(worst, currents):
+    """Every worst error past its bound, one line each; a figure that is missing or not finite misses too."""
+    found = []
+    for group in GROUPS:
+        for name in QUANTITIES:
+            if name not in worst.get(group, {}):
+                found.append(f"{group} {name}: no point compared")
+                continue
+            error, where = worst[group][name]
+            if not abs(error) <= BOUND:
+                found.append(f"{group} {name}: {100 * error:+.2f}% at {where}, past {100 * BOUND:g}%")
+    for device in DEVICES:
+        for name in ("cdd", "css"):
+            if name not in currents.get(device, {}):
+                found.append(f"{device} {name}: no AC comparison")
+                continue
+            looked_up, measured = currents[device][name]
+            error = looked_up / measured - 1 if measured > 0 else math.nan
+            if not abs(error) <= AC_BOUND:
+                found.append(f"{device} {name}: {100 * error:+.2f}% against the AC current, "
+                             f"past {100 * AC_BOUND:g}%")
+    return found
+
+
 # SUMMARY
 
 def commit():
@@ -317,6 +345,8 @@ def main():
         for name, (looked_up, measured) in found.items():
             print(f"{label}_{name}_against_ac_pct = {100 * (looked_up / measured - 1):+.2f}")
             print(f"{label}_{name}_minus_ac_af_per_um = {1e18 * (looked_up - measured):+.1f}")
+    failures = misses(worst, currents)
+    print(f"misses = {len(failures)}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
 
     print()
@@ -345,6 +375,8 @@ def main():
         for name, (looked_up, measured) in found.items():
             print(f"| {device} | {name} | {1e15 * looked_up:.3f} | {1e15 * measured:.3f} | "
                   f"{1e18 * (looked_up - measured):+.1f} | {100 * (looked_up / measured - 1):+.2f}% |")
+    if failures:
+        raise CheckError(f"{len(failures)} figures past their bounds: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

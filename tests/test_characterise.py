@@ -94,7 +94,7 @@ def test_garbled_locked_corner(monkeypatch):
 @pytest.mark.parametrize("device, length, section", [
     ("sg13_hv_nmos", 0.45, "mos_tt"), ("sg13_hv_pmos", 0.40, "mos_tt")])
 def test_table_point_against_op_and_ac(tmp_path, device, length, section):
-    """gm and gds against an .op, cgg with overlaps against the gate current at 1 kHz."""
+    """gm and gds against an .op, cgg with overlaps and fT against the gate current at 1 kHz."""
     path, = run(tmp_path / "tables", device, length, section)
     table = tables.load(path)
     vgs, vds, vsb = 1.0, 1.5, 0.4
@@ -109,7 +109,7 @@ def test_table_point_against_op_and_ac(tmp_path, device, length, section):
             f"vb b 0 dc {-sign * vsb}\n"
             f"xm1 d g s b {device} w=10u l={length}u ng=1\n"
             ".control\nset num_threads=1\nop\n"
-            f"let gm = {inner}[gm]\nlet gds = {inner}[gds]\nprint gm\nprint gds\n"
+            f"let gm = {inner}[gm]\nlet gds = {inner}[gds]\nlet ids = {inner}[ids]\nprint gm gds ids\n"
             "ac lin 1 1k 1k\nlet cgate = abs(imag(i(vg)))/(2*pi*1k)\nprint cgate\n"
             ".endc\n.end\n")
     values = ngspice.figures(ngspice.run(deck, tmp_path / "op"))
@@ -118,7 +118,18 @@ def test_table_point_against_op_and_ac(tmp_path, device, length, section):
     assert data["gm"] == pytest.approx(values["gm"], rel=0.02)
     assert data["gds"] == pytest.approx(values["gds"], rel=0.02)
     cgg = data["cgg"] + data["cgsol"] + data["cgdol"] + data["cgbol"]
-    assert cgg == pytest.approx(values["cgate"], rel=0.02)
+    # approx adds an absolute tolerance of 1 pF unless told otherwise
+    assert cgg == pytest.approx(values["cgate"], rel=1e-4, abs=0)
+
+    # The lookup at the gm/ID of the .op lands on the grid point. cdd and css are held to the
+    # table's own terms, because the AC drain and source currents differ from them by a few percent.
+    point = table.at_gmid(values["gm"] / values["ids"], vds, vsb)
+    assert point.vgs == pytest.approx(vgs, abs=1e-3)
+    assert point.cgg * table.width == pytest.approx(values["cgate"], rel=1e-4, abs=0)
+    assert point.ft == pytest.approx(values["gm"] / (2 * math.pi * values["cgate"]), rel=1e-4)
+    cdd, css = data["cdd"] + data["cgdol"] + data["cjd"], data["css"] + data["cgsol"] + data["cjs"]
+    assert point.cdd * table.width == pytest.approx(cdd, rel=1e-4, abs=0)
+    assert point.css * table.width == pytest.approx(css, rel=1e-4, abs=0)
 
 
 def test_weak_inversion_against_subthreshold_slope(nmos_ss):
@@ -284,6 +295,70 @@ def test_garbled_sweep_leaves_no_table(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "read_sweep", garbled)
     with pytest.raises(characterise.CharacteriseError, match="gds holds values that are not finite"):
+        run(tmp_path, "sg13_hv_nmos", 1, "mos_tt")
+    assert tables_in(tmp_path) == []
+
+
+# SWEEPS THAT FAIL A CHECK
+
+def changed(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def plot_starts(raw):
+    """Offset of every plot in an ngspice binary raw file of real data."""
+    starts, offset = [], 0
+    while offset < len(raw):
+        starts.append(offset)
+        end = raw.index(b"Binary:\n", offset) + len(b"Binary:\n")
+        header = raw[offset:end].decode()
+        assert "Flags: real" in header
+        size = (int(re.search(r"No\. Variables: *(\d+)", header).group(1))
+                * int(re.search(r"No\. Points: *(\d+)", header).group(1)))
+        offset = end + 8 * size
+    assert offset == len(raw)
+    return starts
+
+
+def hotter(text):
+    return changed(text, ".temp 27\n", ".temp 28\n")
+
+
+def between_vds_lines(text):
+    return changed(text, " vd 0 3.3 0.1\n", " vd 0.05 3.35 0.1\n")
+
+
+def row_count_short(folder):
+    log = folder / "deck.log"
+    log.write_text(changed(log.read_text(), "No. of Data Rows : 4522", "No. of Data Rows : 4521"))
+
+
+def plot_short(folder):
+    raw = folder / "sweep.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[:plot_starts(data)[-1]])
+
+
+@pytest.mark.parametrize("deck, output, message", [
+    (hotter, None, "expected every analysis at 27 C, the log shows [28.0]"),
+    (None, row_count_short, "expected 4 times the sweeps of [4522] points, "
+                            "the log shows [4521, 4522, 4522, 4522]"),
+    (None, plot_short, "sweep.raw: 3 sweeps, expected 4"),
+    (between_vds_lines, None, "sweep.raw: sweep 0 is not on the vds grid"),
+], ids=["log at 28 C", "row count short", "raw file a plot short", "VDS off the grid"])
+def test_sweep_that_fails_a_check_leaves_no_table(tmp_path, monkeypatch, deck, output, message):
+    """A real run of a changed deck, or real output changed afterwards, caught by read_sweep."""
+    simulate = ngspice.run
+
+    def spoiled(text, folder, name="deck"):
+        log = simulate(deck(text) if deck else text, folder, name)
+        if output:
+            output(folder)
+        return log
+
+    monkeypatch.setattr(ngspice, "run", spoiled)
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
         run(tmp_path, "sg13_hv_nmos", 1, "mos_tt")
     assert tables_in(tmp_path) == []
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bugsizer import design
@@ -70,15 +72,39 @@ def test_pair_finger_limit(hand_data, write_point, fingers, units, fails):
         assert design.load(path).mos("M2").fingers == 24
 
 
-@pytest.mark.parametrize("length, fails", [(0.40, False), (0.39, True)])
-def test_pmos_minimum_length(hand_data, write_point, length, fails):
-    for name in ("M1", "M2"):
+@pytest.mark.parametrize("names, length, fails", [
+    ("M1 M2", 0.40, False), ("M1 M2", 0.39, True),
+    ("M3 M4", 0.45, False), ("M3 M4", 0.44, True),
+    ("M5", 0.45, False), ("M5", 0.44, True)])
+def test_minimum_length(hand_data, write_point, names, length, fails):
+    names = names.split()
+    for name in names:
         hand_data["device"][name]["l_um"] = length
+    kind = hand_data["device"][names[0]]["kind"]
     if fails:
-        with pytest.raises(DesignError, match="below the kit's minimum"):
+        minimum = 0.4 if kind == "sg13_hv_pmos" else 0.45
+        with pytest.raises(DesignError, match=re.escape(
+                f"device {names[0]}: length {length} um is below the kit's minimum of {minimum} um for {kind}")):
             design.load(write_point(hand_data))
     else:
-        assert design.load(write_point(hand_data)).mos("M1").l_um == length
+        assert design.load(write_point(hand_data)).mos(names[-1]).l_um == length
+
+
+@pytest.mark.parametrize("names, length, fails", [
+    ("M1 M2", 10.0, False), ("M1 M2", 10.01, True),
+    ("M5", 10.0, False), ("M5", 10.01, True),
+    ("M6 M7 M8", 10.0, False), ("M6 M7 M8", 12.0, True)])
+def test_maximum_length(hand_data, write_point, names, length, fails):
+    names = names.split()
+    for name in names:
+        hand_data["device"][name]["l_um"] = length
+    kind = hand_data["device"][names[0]]["kind"]
+    if fails:
+        with pytest.raises(DesignError, match=re.escape(
+                f"device {names[0]}: length {length} um is above the kit's maximum of 10.0 um for {kind}")):
+            design.load(write_point(hand_data))
+    else:
+        assert design.load(write_point(hand_data)).mos(names[-1]).l_um == length
 
 
 def test_wrong_kind(hand_data, write_point):

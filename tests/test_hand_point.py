@@ -109,6 +109,43 @@ def test_hand_sweep_refuses_an_rc_that_breaks_the_rule(tmp_path, monkeypatch, ha
         sweep.main()
 
 
+def _reach(kind):
+    vgs, current, _ = sweep.sweep(kind, 1.0, "tt", 1.0, 0.0)
+    return vgs, current / sweep.WIDTH_UM * 1e6
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("end, outside, inside", [("least", 0.99, 1.01), ("greatest", 1.01, 0.99)])
+def test_hand_sweep_refuses_a_density_past_its_range(kind, end, outside, inside):
+    _, density = _reach(kind)
+    edge = getattr(density, "min" if end == "least" else "max")()
+    sweep.at_density(kind, 1.0, "tt", edge * inside)
+    with pytest.raises(sweep.SweepError, match="outside the swept range"):
+        sweep.at_density(kind, 1.0, "tt", edge * outside)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("end, outside, inside", [("least", -0.001, 0.001), ("greatest", 0.001, -0.001)])
+def test_hand_sweep_refuses_a_vgs_past_its_range(kind, end, outside, inside):
+    vgs, _ = _reach(kind)
+    edge = vgs[0] if end == "least" else vgs[-1]
+    sweep.at_vgs(kind, 1.0, "tt", edge + inside)
+    with pytest.raises(sweep.SweepError, match="outside the swept range"):
+        sweep.at_vgs(kind, 1.0, "tt", edge + outside)
+
+
+def test_hand_sweep_refuses_a_current_density_no_vgs_reaches():
+    """5000 uA/um lies above the 2 V sweep; np.interp alone answered with its last VGS, 2.0 V."""
+    with pytest.raises(sweep.SweepError, match="5000 uA/um lies outside"):
+        sweep.at_density("nmos", 1.0, "tt", 5000)
+
+
+def test_hand_sweep_refuses_a_unit_current_past_its_range():
+    mos = {"w_um": 10.0, "l_um": 1.0, "fingers": 1, "units": 1}
+    with pytest.raises(sweep.SweepError, match="outside the swept range"):
+        sweep.draw_shifts("nmos", mos, "tt", 1e5, 1.0, 0.0, 0.003, 0.003)
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_vgs5_follows_vgs3(tmp_path, corner):
     """Review R3: M5 short with VGS5 = VGS3; in the follower the two gates sit within 20 mV."""

@@ -280,7 +280,7 @@ def test_rows_share_a_centroid(units):
     _check_centroid(layout.rows(units))
 
 
-@pytest.mark.xfail(reason="an odd unit count can't be balanced between two rows", strict=True)
+@pytest.mark.xfail(raises=AssertionError, reason="an odd unit count can't be balanced between two rows", strict=True)
 @pytest.mark.parametrize("units", [1, 3, 5])
 def test_rows_share_a_centroid_odd(units):
     _check_centroid(layout.rows(units))

@@ -22,6 +22,17 @@ def saturation(vds, thermal):
     return (1 - np.exp(-vds / thermal)) * (1 + 0.05 * vds)
 
 
+def capacitances(x, vds, vsb):
+    """Intrinsic, overlap and junction capacitances of the model in F/um, no two of a size."""
+    flat = 0.0 * (x + vds + vsb)
+    return {
+        "cgg": 1.0e-15 + 0.5e-15 * expit(x), "cgs": 0.6e-15 + flat, "cgd": 0.05e-15 + flat,
+        "cdd": 0.08e-15 + flat, "css": 0.7e-15 + flat,
+        "cgsol": 0.31e-15 + flat, "cgdol": 0.17e-15 + flat, "cgbol": 0.03e-15 + flat,
+        "cjd": 0.41e-15 / np.sqrt(1 + (vds + vsb) / 0.8), "cjs": 0.53e-15 / np.sqrt(1 + vsb / 0.8),
+    }
+
+
 def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0, supply=3.3,
           leakage=0.0, upturn=False, name=None, vds=None, **changes):
     """A table of a smooth long-channel model (EKV form), by default on a uniform 50 mV VDS grid."""
@@ -42,10 +53,8 @@ def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0
     arrays = {
         "vgs": vgs, "vds": vds, "vsb": vsb,
         "id": current, "gm": gm, "gds": DENSITY * soft ** 2 * 0.05 + 1e-15, "gmb": 0.2 * gm,
-        "cgg": 1.0e-15 + 0.5e-15 * expit(x), "cgs": 0.6e-15 + 0.0 * g, "cgd": 0.05e-15 + 0.0 * g,
-        "cdd": 0.02e-15 + 0.0 * g, "css": 0.7e-15 + 0.0 * g, "cgsol": 0.3e-15 + 0.0 * g,
-        "cgdol": 0.3e-15 + 0.0 * g, "cgbol": 0.03e-15 + 0.0 * g, "cjd": 0.25e-15 + 0.0 * g,
-        "cjs": 0.25e-15 + 0.0 * g, "vth": threshold(b) + 0.0 * g, "vdsat": 2 * thermal * (1 + soft),
+        **capacitances(x, d, b),
+        "vth": threshold(b) + 0.0 * g, "vdsat": 2 * thermal * (1 + soft),
         "sid": 4 * BOLTZMANN * (temp + 273.15) * 0.7 * gm + 1e-40, "sfl": 1e-20 * gm ** 2 / (gm + 1e-9),
     }
     meta = {"device": device, "length_um": length, "section": section, "temp_c": temp,
@@ -59,11 +68,28 @@ def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0
     return path
 
 
+def inversion(gmid, temp=27.0):
+    thermal = BOLTZMANN * (temp + 273.15) / CHARGE
+    return brentq(lambda x: expit(x) / np.logaddexp(0, x) / (SLOPE * thermal) - gmid, -40, 80)
+
+
 def model_at(gmid, vds, vsb, temp=27.0):
     thermal = BOLTZMANN * (temp + 273.15) / CHARGE
-    x = brentq(lambda x: expit(x) / np.logaddexp(0, x) / (SLOPE * thermal) - gmid, -40, 80)
+    x = inversion(gmid, temp)
     return (threshold(vsb) + 2 * SLOPE * thermal * x,
             DENSITY * np.logaddexp(0, x) ** 2 * saturation(vds, thermal))
+
+
+def totals_at(gmid, vds, vsb):
+    """The model's capacitances summed as the lookup documents them, in F/um."""
+    c = capacitances(inversion(gmid), vds, vsb)
+    return {
+        "cgg": c["cgg"] + c["cgsol"] + c["cgdol"] + c["cgbol"],
+        "cgs": c["cgs"] + c["cgsol"],
+        "cgd": c["cgd"] + c["cgdol"],
+        "cdd": c["cdd"] + c["cgdol"] + c["cjd"],
+        "css": c["css"] + c["cgsol"] + c["cjs"],
+    }
 
 
 # INTERPOLATION
@@ -78,8 +104,30 @@ def test_lookup_between_nodes_against_the_model(tmp_path, gmid):
     assert point.density == pytest.approx(density, rel=0.01)
     gds = density / saturation(1.025, BOLTZMANN * 300.15 / CHARGE) * 0.05 + 1e-15
     assert point.gain == pytest.approx(gmid * density / gds, rel=0.01)
-    assert point.cgg > 1.63e-15 and point.cgd == pytest.approx(0.35e-15)
-    assert point.ft == pytest.approx(gmid * density / (2 * np.pi * point.cgg), rel=0.01)
+
+
+# The lookup agrees with the model to a few zF, so 1 aF is far below the smallest term
+# a wrong sum could lose or double (cgbol, 30 aF/um).
+CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "css")
+
+
+def capacitances_of(point):
+    return {name: getattr(point, name) for name in CAPACITANCES}
+
+
+@pytest.mark.parametrize("vds, vsb", [(1.025, 0.35), (0.075, 1.15), (2.975, 0.0)])
+@pytest.mark.parametrize("gmid", [5, 15, 25])
+def test_lookup_capacitances_against_the_model_sums(tmp_path, gmid, vds, vsb):
+    point = tables.load(write(tmp_path)).at_gmid(gmid, vds, vsb)
+    assert capacitances_of(point) == pytest.approx(totals_at(gmid, vds, vsb), rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("gmid", [5, 15, 25])
+def test_lookup_ft_against_the_model_sum(tmp_path, gmid):
+    """fT from the point's gm and the model's total cgg, so a wrong cgg can't cancel out."""
+    point = tables.load(write(tmp_path)).at_gmid(gmid, vds=1.025, vsb=0.35)
+    total = totals_at(gmid, 1.025, 0.35)["cgg"]
+    assert point.ft == pytest.approx(gmid * point.density / (2 * np.pi * total), rel=1e-4)
 
 
 # TEMPERATURE AND SUPPLY (R5)
@@ -227,6 +275,7 @@ def test_lookup_on_the_stepped_vds_axis(tmp_path, vds):
         expected_vgs, density = model_at(gmid, vds, 0.35)
         assert point.vgs == pytest.approx(expected_vgs, abs=1e-3)
         assert point.density == pytest.approx(density, rel=0.01)
+        assert capacitances_of(point) == pytest.approx(totals_at(gmid, vds, 0.35), rel=0, abs=1e-18)
 
 
 @pytest.mark.parametrize("vds, message", [

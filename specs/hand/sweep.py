@@ -17,6 +17,17 @@ WIDTH_UM = 10.0
 RC_MARGIN = 1.2  # RC at bcs, hot, over the largest 1/gm5
 
 
+class SweepError(ValueError):
+    """A value that lies outside what its sweep covers."""
+
+
+def within(value, axis, values, what):
+    """Linear interpolation inside the swept range; np.interp alone would clamp at either end."""
+    if not axis[0] <= value <= axis[-1]:
+        raise SweepError(f"{what} lies outside the swept range {axis[0]:.4g} to {axis[-1]:.4g}")
+    return np.interp(value, axis, values)
+
+
 def corners():
     return locked_corners()
 
@@ -68,16 +79,16 @@ def at_density(kind, length, corner, density_ua_um, vds=1.0, vsb=0.0):
     vgs, current, gm = sweep(kind, length, corner, vds, vsb)
     density = current / WIDTH_UM * 1e6
     order = np.argsort(density)
-    level = np.log(density_ua_um)
-    value = np.interp(level, np.log(density[order]), vgs[order])
-    ratio = np.interp(level, np.log(density[order]), (gm / current)[order])
-    return value, ratio
+    level, axis = np.log(density_ua_um), np.log(density[order])
+    what = f"{kind} L {length:g} um at {corner}: ln of {density_ua_um:.4g} uA/um"
+    return (within(level, axis, vgs[order], what),
+            within(level, axis, (gm / current)[order], what))
 
 
 def at_vgs(kind, length, corner, value, vds=1.0, vsb=0.0):
     vgs, current, gm = sweep(kind, length, corner, vds, vsb)
-    density = np.interp(value, vgs, current) / WIDTH_UM * 1e6
-    return density, np.interp(value, vgs, gm / current)
+    what = f"{kind} L {length:g} um at {corner}: |VGS| {value:.4g} V"
+    return within(value, vgs, current, what) / WIDTH_UM * 1e6, within(value, vgs, gm / current, what)
 
 
 def draw_shifts(kind, mos, corner, current_ua, vds, vsb, length_draw_um, width_draw_um):
@@ -87,12 +98,14 @@ def draw_shifts(kind, mos, corner, current_ua, vds, vsb, length_draw_um, width_d
     """
     width, length, ng = mos["w_um"] / mos["units"], mos["l_um"], mos["fingers"] // mos["units"]
     vgs, current, _ = sweep(kind, length, corner, vds, vsb, width, ng)
-    bias = np.interp(np.log(current_ua * 1e-6), np.log(current), vgs)
+    bias = within(np.log(current_ua * 1e-6), np.log(current), vgs,
+                  f"{kind} unit at {corner}: ln of {current_ua:.4g} uA")
     nominal = np.interp(bias, vgs, current)
     shifts = []
     for drawn in ((width, length + length_draw_um), (width + width_draw_um, length)):
         other_vgs, other_current, _ = sweep(kind, drawn[1], corner, vds, vsb, drawn[0], ng)
-        shifts.append(np.interp(bias, other_vgs, other_current) / nominal - 1)
+        what = f"{kind} W {drawn[0]:g} um L {drawn[1]:g} um at {corner}: |VGS| {bias:.4g} V"
+        shifts.append(within(bias, other_vgs, other_current, what) / nominal - 1)
     return shifts
 
 
@@ -222,4 +235,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SweepError, ngspice.NgspiceError) as error:
+        sys.exit(f"sweep: {error}")

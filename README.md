@@ -30,7 +30,7 @@ The netlist writer and the layout generator read the design point independently,
 
 ## Packages
 
-numpy, scipy, spicelib, jinja2, klayout (for klayout.db and the kit's PCells), matplotlib and pytest all come from PyPI under their own names. spicelib runs ngspice in its default LTspice compatibility mode unless told otherwise, which breaks the kit's `.lib` sections, so bugsizer switches that mode off.
+numpy, scipy, spicelib, jinja2, klayout (for klayout.db and the kit's PCells), matplotlib and pytest all come from PyPI under their own names. spicelib reads ngspice's raw files. bugsizer starts ngspice itself (`bugsizer.ngspice.run`), one thread per run, with ngspice's own iteration limits written into each run's .spiceinit. A run fails on an error line and on an analysis that ngspice aborted part way (`Timestep too small`, `simulation(s) aborted`), and a run still going after 300 s is killed with its children and reported as an error. The real runs take under 8 s, so that guard only catches a hang.
 
 ## Layout of the repository
 

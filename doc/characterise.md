@@ -66,7 +66,11 @@ doc/check_tables.py compares lookups halfway between grid lines with direct swee
 
 Every worst point lies at ff, -40 C, and every figure equals that of the 24 tables at commit 6e69ec5, so the conditions at 125 C added no worse point. Points 100 mV or more below VDSAT, and points within 5% of the gm/ID peak, where the lookup can't pin the bias, are not compared. The first grid (VDS in 50 mV steps, doc/check_tables.py at commit 4f1e832) missed 1% in saturation for cgd (-2.4%), gm/gds (+1.6%) and cdd (-1.1%) of the 4 um PMOS near VDS 0.275 V, and by up to 76% near VDSAT, which is why the VDS steps were refined. Against the AC currents at 1 um, |VGS| 1 V and |VDS| 1.5 V, the table's cdd is 2.1% low for NMOS (14 aF/um, a drain-source capacitance that PSP reports in no operating-point variable) and 0.5% low for PMOS, and css is 3.9% (NMOS) and 1.2% (PMOS) high, for a reason not yet found.
 
-tests/test_characterise.py compares a table point with a separate ngspice operating point (gm and gds) and AC run (cgg), and gm/ID in deep weak inversion with 1/(n UT) from the subthreshold slope of the same sweep (0.8% apart for NMOS at 0.45 um, ss).
+The check holds every looked-up quantity within 1% of the direct sweep in both groups, and cdd and css within 5% of the AC currents, a bound set above the unexplained 3.9%. It prints `misses = N` and exits non-zero when a figure is past its bound or missing, a group is empty, or a run or table fails. The run above predates the verdict. A run on the same 40 tables with the verdict in place (`.venv/bin/python doc/check_tables.py --workers 4`, on the sources of the commit that adds the verdict, before it was made) printed the same figures and `misses = 0`, and exited 0 in 47 s. tests/test_check_tables.py runs a slice of it in pytest (NMOS and PMOS at 1 um, mos_tt, every VDS and VSB of the full check, and both AC comparisons) against the same bounds, and tests the verdict with errors just inside and just past each bound.
+
+tests/test_characterise.py compares a table point with a separate ngspice operating point (gm and gds) and AC run, and gm/ID in deep weak inversion with 1/(n UT) from the subthreshold slope of the same sweep (0.8% apart for NMOS at 0.45 um, ss). The lookup at the operating point's gm/ID must land on the grid point, and its cgg and fT are held within 0.01% of the AC gate current (they agree to 3e-7), so an overlap counted twice (+3.8 fF on the 10 um NMOS) fails. At that bias (0.45 um NMOS and 0.40 um PMOS, |VGS| 1 V, |VDS| 1.5 V, VSB 0.4 V) the AC drain and source currents differ from the table's cdd and css by -4.8% and +8.7% (NMOS) and -1.2% and +2.6% (PMOS), so those two are held only to the table's own terms.
+
+tests/test_tables.py holds the lookup's cgg, cgs, cgd, cdd and css within 1 aF/um of the sums of a synthetic model whose terms all differ in size, and its fT against gm/(2 pi C) with C from the model's own sum. The cases of the sweep reader each run a small characterisation whose output is broken on purpose (a log at 28 C, a row count changed in the log, a raw file one plot short, VDS half a step off the grid), and each must fail with the reader's message and leave no table. Capacitances in farads are compared with an explicit absolute tolerance, because pytest.approx otherwise accepts 1e-12 (1 pF).
 
 ## Mismatch fit
 

@@ -160,7 +160,18 @@ The benches are plain ngspice decks in benches/. Each has a title line, instanti
 | openloop | RF 1 GOhm from OUT to INN and CF 1 F to ground close the loop at DC only (Opamp Design Process, slide 13) | gain_db at 1 Hz, unity_mhz and open_pm_deg of the open-loop gain |
 | supply | follower with INP at VDD/2 and CL 10 pF, then VDD and the reference ramped from 0 in 5 us | idd_ua at the operating point, startup_us (last rising crossing of 99% of the final output), out_error_mv and bias_error_mv (settled values at 60 us against the operating point) |
 
-The two AC runs of the loop bench give Tv = -v(OUT)/v(INN) under voltage injection and Ti = iy/(1 - iy) under current injection, where iy is the part of the injected current that flows on towards OUT. They are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), multiplied out because Ti is infinite when INN draws no current. tests/test_benches.py holds the loop and open-loop benches to a hand calculation on a linear two-pole amplifier (tests/cases/two_pole_amp.spice): the crossing within 0.5%, the phase margin within 0.2 deg and the gain within 0.05 dB, also near instability (6 deg). A loop with no unity crossing fails the run. On the core at tt, the phase margin of the open-loop bench is held within 3 deg of the loop bench, and the supply current within 3% of the sum of IBIAS, I0 and I5.
+The two AC runs of the loop bench give Tv = -v(OUT)/v(INN) under voltage injection and Ti = iy/(1 - iy) under current injection, where iy is the part of the injected current that flows on towards OUT. They are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), multiplied out because Ti is infinite when INN draws no current. Both benches judge the last falling 0 dB crossing, because a resonance past the first crossing can lift the loop over 0 dB again. Both read the phase at 1 Hz first, where a negative-feedback loop lies near 0 deg (-0.04 to -0.07 deg on the core), and print no figure past 90 deg, only an error line, so a loop with swapped inputs fails instead of reading 234 deg of margin.
+
+tests/test_benches.py holds the benches to hand calculations on linear models with the core's ports:
+
+| model | what it tests | held |
+|---|---|---|
+| tests/cases/two_pole_amp.spice | the crossing, margin and gain, also near instability (6 deg) | crossing within 0.5%, margin within 0.2 deg, gain within 0.05 dB |
+| tests/cases/resonant_amp.spice, a Q 8 resonance at 30 MHz | the last crossing (33.6 MHz, -73.2 deg) and not the first (11.8 MHz, 82.5 deg) | crossing within 0.5%, margin within 0.5 deg |
+| tests/cases/loaded_inn_amp.spice, 2 kOhm and 5 pF on INN | the current injection: the voltage-only ratio -v(OUT)/v(INN) reads 8.49 MHz and 103 deg against 6.43 MHz and 74.5 deg at 1 pF | as the two-pole model |
+| two_pole_amp.spice with its inputs swapped | the sense guard | the run fails and prints no figure |
+
+A loop with no unity crossing fails the run. On the core at tt, the phase margin of the open-loop bench is held within 3 deg of the loop bench, and the supply current within 3% of the sum of IBIAS, I0 and I5.
 
 ## Results after extraction
 

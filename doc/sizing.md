@@ -6,7 +6,7 @@
 
 ## Specification and choices
 
-specs/miller.toml holds the specification that the walk reads, each value with its unit (`"10 MHz"`, `"1 mV"`). A missing or unknown key, a number without its unit or with the wrong one, and an impossible value (a negative GBW, a supply above the 3.3 V rating, a common mode outside the supply) are refused with the key named.
+specs/miller.toml holds the specification that the walk reads, each value with its unit (`"10 MHz"`, `"1 mV"`). A missing or unknown key, a number without its unit or with the wrong one, and an impossible value (a negative GBW, a supply above the 3.3 V rating, a common mode outside the lowest supply vdd_min) are refused with the key named. Every range has a value on each bound that must load and one just past it that must fail in tests/test_spec.py. The design-point reader refuses, with the device named, an HV MOS length outside the models' range (at least 0.40 um for the PMOS and 0.45 um for the NMOS, at most 10 um).
 
 | key | value | meaning |
 |---|---|---|
