@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from bugsizer import tables
+from bugsizer import characterise, tables
 
 from conftest import ROOT
 
@@ -79,12 +79,17 @@ def test_merge_of_an_empty_group_fails():
 
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
-    return tmp_path_factory.mktemp("check_tables")
+    """Tables of both devices at 1 um and mos_tt on the production grid, made here because CI tests first."""
+    folder = tmp_path_factory.mktemp("check_tables")
+    characterise.characterise(list(check.DEVICES), [1.0], ["mos_tt"], folder=folder / "tables", workers=2,
+                              progress=None)
+    return folder
 
 
 def test_slice_of_the_tables_within_the_bounds(work, monkeypatch):
     """One length at tt for both devices, every VDS and VSB of the full check, against the same bounds."""
-    monkeypatch.setattr(check, "WORK", work)
+    monkeypatch.setattr(check, "TABLES", work / "tables")
+    monkeypatch.setattr(check, "WORK", work / "runs")
     results = [check.compare((device, 1.0, "mos_tt", 27.0, 3.3)) for device in check.DEVICES]
     counts, worst = check.merge(results)
     currents = {device: check.compare_ac(device) for device in check.DEVICES}
