@@ -13,7 +13,7 @@ $(BUGSIZER): pyproject.toml
 	touch $@
 
 tables: $(BUGSIZER)
-	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
+	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
 
 design: $(BUGSIZER)
 	$(BUGSIZER) design $(POINT) $(BUILD)

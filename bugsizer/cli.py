@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import shutil
 import sys
 from pathlib import Path
@@ -52,24 +53,37 @@ def _characterise(args):
             print(f"wrote {path}")
 
 
+PARAMS = {"gmid": "specs/miller-gmid.toml"}  # the choices a model reads when --params is not given
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def _size(args):
     from . import models, spec, walk
     if args.block != "miller":
         raise models.ModelError(f"no sizing walk for the block {args.block!r} (blocks: miller)")
     specification = spec.load(args.spec)
-    params = models.load_params(args.params)
+    params_path = args.params or PARAMS.get(args.model)
+    if params_path is None:
+        raise models.ModelError(f"the {args.model!r} model needs --params")
+    params = models.load_params(params_path)
     model = models.build(args.model, params)
     result = walk.size(specification, model, params.get("choices", {}))
     print(walk.report(result))
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     command = " ".join(["bugsizer", "size", args.block, "--spec", args.spec, "--model", args.model,
-                        "--params", args.params])
-    (folder / "design.toml").write_text(design.from_walk(result, command, args.model))
-    failed = [hypothesis.name for hypothesis in result.hypotheses if hypothesis.failed]
+                        "--params", params_path])
+    inputs = {"spec": str(args.spec), "spec_sha256": _digest(args.spec), "params": str(params_path),
+              "params_sha256": _digest(params_path), **model.inputs()}
+    (folder / "design.toml").write_text(design.from_walk(result, command, args.model, inputs))
+    failed = sorted({f"{row.name} at {row.corner}" if row.corner else row.name
+                     for row in result.hypotheses if row.failed})
     if failed:
         print(f"FAILED hypotheses: {', '.join(failed)}; the design point is written all the same")
-    print(f"wrote {folder / 'design.toml'}")
+    print(f"wrote {folder / 'design.toml'} after {result.passes} passes of the walk")
 
 
 def _prelayout(args):
@@ -94,8 +108,9 @@ def _prelayout(args):
 
 def _errors():
     """Errors that carry a message for the user rather than a trace."""
-    from . import bench, characterise, kit, mismatch, models, ngspice, prelayout, spec, tables
-    return (design.DesignError, kit.KitError, ngspice.NgspiceError, bench.BenchError,
+    from . import bench, characterise, hypotheses, kit, loop, mismatch, models, ngspice, prelayout, spec, tables
+    return (design.DesignError, kit.KitError, ngspice.NgspiceError, bench.BenchError, loop.LoopError,
+            hypotheses.RuleError,
             characterise.CharacteriseError, tables.TableError, mismatch.MismatchError,
             spec.SpecError, models.ModelError, prelayout.CheckError, files.LimitsError)
 
@@ -112,8 +127,9 @@ def main(argv=None):
     command = commands.add_parser("size", help="size a block from its specification with a device model")
     command.add_argument("block", help="the block, miller")
     command.add_argument("--spec", required=True, help="specification, such as specs/miller.toml")
-    command.add_argument("--model", required=True, help="device model: square-law")
-    command.add_argument("--params", required=True, help="process parameters and design choices")
+    command.add_argument("--model", required=True, help="device model: square-law or gmid")
+    command.add_argument("--params", help="process parameters and design choices "
+                                          f"(default for gmid: {PARAMS['gmid']})")
     command.add_argument("--out", default="build/miller", help="build folder (default build/miller)")
     command.set_defaults(run=_size)
 

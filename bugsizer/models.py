@@ -59,6 +59,15 @@ class SquareLaw:
         overdrive["M6"] = overdrive["M5"]
         self.overdrive = overdrive
 
+    def corner_names(self):
+        return []
+
+    def inputs(self):
+        return {}
+
+    def area_sigma(self, specified):
+        return specified
+
     def gm_over_id(self, role):
         return 2 / self.overdrive[role]
 
@@ -93,7 +102,12 @@ class SquareLaw:
         return self.device[polarity(role)]["flicker"] / (width * length)
 
 
-MODELS = {"square-law": SquareLaw}
+def _gmid(params):
+    from .gmid import GmId
+    return GmId(params)
+
+
+MODELS = {"square-law": SquareLaw, "gmid": _gmid}
 
 
 def load_params(path):

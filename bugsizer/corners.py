@@ -1,0 +1,151 @@
+import math
+
+from . import hypotheses, loop
+from .design import draw
+from .walk import SETTLED, Carry, Hypothesis
+
+LOADS = (1e-12, 10e-12)  # F, CL of the phase margin row
+ROLES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8")
+
+
+def drawn_sizes(walk):
+    """Widths and lengths (um) as the design point draws them, with each device's current (A)."""
+    devices = draw(walk)
+    half = walk.values["I0"] / 2
+    currents = {"M1": half, "M2": half, "M3": half, "M4": half, "M5": walk.values["I5"],
+                "M6": walk.values["I5"], "M7": walk.values["I0"], "M8": walk.values["IB"]}
+    return devices, {role: (devices[role]["w_um"], devices[role]["l_um"], currents[role]) for role in ROLES}
+
+
+def elements(found, cc, rc):
+    """The loop model's small-signal elements from the devices at one corner."""
+    m1, m2, m3, m4, m5, m6 = (found[role] for role in ("M1", "M2", "M3", "M4", "M5", "M6"))
+    cgd5 = m5.capacitance("cgd")
+    return loop.Elements(
+        gm1=m1.gm, gm3=m3.gm, gm5=m5.gm,
+        g1=m1.gds + m3.gds, g2=m2.gds + m4.gds, go=m5.gds + m6.gds,
+        # the diode's own gate-drain capacitance is shorted
+        cm=m3.capacitance("cgg") + m3.capacitance("cdd") - 2 * m3.capacitance("cgd")
+        + m4.capacitance("cgg") + m1.capacitance("cdd"),
+        c1=m5.capacitance("cgg") - cgd5 + m2.capacitance("cdd") + m4.capacitance("cdd"),
+        c2=m5.capacitance("cdd") - cgd5 + m6.capacitance("cdd"),
+        cgd5=cgd5, cc=cc, rc=rc)
+
+
+def offset_sigma(model, devices, found):
+    """Input-referred offset sigma (V) at tt from the fitted draws of the pair and the mirror."""
+    terms = {}
+    scale = found["M3"].gm / found["M1"].gm
+    for role, factor in (("M1", 1.0), ("M3", scale)):
+        fit = model.fits[devices[role]["kind"]]
+        area = devices[role]["w_um"] * devices[role]["l_um"]
+        gmid = found[role].point.gmid
+        threshold = math.sqrt(2) * fit["a_vt_mv_um"]["value"] * 1e-3 / math.sqrt(area)
+        beta = math.sqrt(2) * fit["a_beta_percent_um"]["value"] * 1e-2 / math.sqrt(area) / gmid
+        draws = model.draw_sigma(role, devices[role]["w_um"] * 1e-6, devices[role]["units"]) \
+            * model.gmid[role] / gmid
+        terms[role] = (factor * math.hypot(threshold, beta), factor * draws)
+    area = math.hypot(terms["M1"][0], terms["M3"][0])
+    draws = math.hypot(terms["M1"][1], terms["M3"][1])
+    return math.hypot(area, draws), draws
+
+
+def analyse(walk, spec, model, settings, carry):
+    """Every hypothesis at every locked corner, the predictions, and what the next pass needs."""
+    devices, sizes = drawn_sizes(walk)
+    cc_units = devices["CC"]["units"]
+    rc_size = (devices["RC"]["w_um"], devices["RC"]["l_um"])
+    rows, predictions, figures_at, biases = [], {}, {}, {}
+    inverse_gm5, rc_at = {}, {}
+
+    for corner in model.corner_names():
+        found = model.bias(sizes, corner)
+        biases[corner] = found
+        cc = model.cmim_farad(devices["CC"]["w_um"], devices["CC"]["l_um"], corner) * cc_units
+        rc = model.rppd_ohm(*rc_size, corner=corner)
+        parts = elements(found, cc, rc)
+        results = {cload: loop.figures(parts, cload) for cload in LOADS}
+        figures_at[corner] = (parts, results)
+        inverse_gm5[corner] = 1 / parts.gm5
+        rc_at[corner] = rc
+        heavy = results[LOADS[-1]]
+        c1 = parts.c1
+        c2 = parts.c2 + parts.cgd5
+        rows += [
+            Hypothesis("second-stage load", "C2' = CDB5 + CDB6 small beside CL", c2 / spec.cload,
+                       settings.limit, "11", corner),
+            Hypothesis("first-stage node", "C1 small beside CC", c1 / cc, settings.limit, "11", corner),
+            Hypothesis("compensation rule", f"second pole at least {settings.ratio:g} GBW (CL 10 pF)",
+                       heavy.second_pole_hz / heavy.gbw_hz, settings.ratio, "5", corner, at_least=True),
+        ]
+        for cload, result in results.items():
+            rows.append(Hypothesis("phase margin", f"loop model, CL {cload * 1e12:g} pF (deg)",
+                                   result.pm_deg, spec.phase_margin, "11", corner, at_least=True))
+        if settings.mirror_ratio:
+            rows.append(Hypothesis("mirror pole", "gm3 / C at N1 against the GBW",
+                                   heavy.mirror_pole_hz / heavy.gbw_hz, settings.mirror_ratio, "11",
+                                   corner, at_least=True))
+        predictions[corner] = {
+            "gm1_ms": parts.gm1 * 1e3, "gm5_ms": parts.gm5 * 1e3, "gbw_mhz": heavy.gbw_hz / 1e6,
+            "pm_deg": heavy.pm_deg, "pm_1p_deg": results[LOADS[0]].pm_deg,
+            "gbw_1p_mhz": results[LOADS[0]].gbw_hz / 1e6, "dc_gain_db": heavy.dc_gain_db,
+            "second_pole_mhz": heavy.second_pole_hz / 1e6, "zero_mhz": heavy.zero_hz / 1e6,
+            "mirror_pole_mhz": heavy.mirror_pole_hz / 1e6, "rc_ohm": rc, "cc_pf": cc * 1e12,
+            "idd_ua": walk.values["IDD"] * 1e6,
+        }
+
+    # ZERO, EVERY CORNER AND THE RULE
+    for row in hypotheses.zero_at_corners(rc_at, inverse_gm5):
+        row.corner = row.name.removeprefix("zero at ")
+        row.name = "zero"
+        row.at_least = True
+        row.found, row.limit = row.limit, row.found
+        row.assumed = "RC at the corner at least 1/gm5 (ohm)"
+        rows.append(row)
+    hottest = max(model.corners[corner]["temp"] for corner in model.corner_names())
+    rule_value = model.rppd_ohm(*rc_size, section="res_bcs", temp=hottest)
+    rule = hypotheses.zero_rule(rule_value, inverse_gm5)
+    rule.found, rule.limit, rule.at_least = rule.limit, rule.found, True
+    rule.assumed = f"RC at res_bcs, {hottest:g} C, at least the largest 1/gm5 (ohm)"
+    rows.append(rule)
+
+    # SATURATION AT THE LOWEST SUPPLY AND BOTH ENDS OF THE INPUT RANGE
+    for corner in model.corner_names():
+        for end, vcm in zip(("low", "high"), model.input_range):
+            found = model.bias(sizes, corner, vdd=spec.vdd_min, vcm=vcm)
+            role = min(found, key=lambda name: found[name].headroom)
+            rows.append(Hypothesis("saturation", f"VDS - VDSAT of every device at {spec.vdd_min:g} V, "
+                                   f"input {vcm:g} V ({end}); least {role} (V)",
+                                   found[role].headroom, model.headroom_v, "11", corner, at_least=True))
+
+    # OFFSET AND SUPPLY CURRENT
+    sigma, draws = offset_sigma(model, devices, biases["tt"])
+    predictions["tt"]["offset_sigma_mv"] = sigma * 1e3
+    rows.append(Hypothesis("offset", "designed sigma at tt (mV)", sigma * 1e3,
+                           min(model.designed_sigma, spec.offset_sigma) * 1e3, "4", "tt"))
+    rows.append(Hypothesis("supply current", "IB + I0 + I5 (uA)", walk.values["IDD"] * 1e6,
+                           spec.supply_current * 1e6, "9"))
+
+    walk.hypotheses += rows
+    walk.predictions = predictions
+
+    # NEXT PASS: THE SLOW CORNER SETS GM1 AND GM5
+    slow = min(predictions, key=lambda corner: predictions[corner]["gbw_mhz"])
+    parts, results = figures_at[slow]
+    heavy = results[LOADS[-1]]
+    model.correction["M1"] = model.correction.get("M1", 1.0) * (
+        parts.gm1 / walk.values["gm1"])
+    model.correction["M5"] = model.correction.get("M5", 1.0) * (
+        parts.gm5 / walk.values["gm5"])
+    worst = max(inverse_gm5.values())
+    # aimed a settling tolerance above the rule, so that a settled walk meets it at its worst corner
+    shortfall = (1 + SETTLED) * max(settings.ratio * result[LOADS[-1]].gbw_hz / result[LOADS[-1]].second_pole_hz
+                                    for _, result in figures_at.values())
+    rc_typical = settings.rc_margin * worst * model.rppd_ohm(*rc_size, section="res_typ", temp=27.0) \
+        / rule_value if settings.rc_margin else 0.0
+    return Carry(
+        c2=max(figures_at[corner][0].c2 + figures_at[corner][0].cgd5 for corner in figures_at),
+        cc_scale=figures_at[slow][0].cc / walk.values["CC"],
+        crossover=heavy.crossover_factor,
+        rc=rc_typical, draws=draws, gm5_scale=carry.gm5_scale * shortfall,
+        lengths=(walk.values["L1"], walk.values["L3"]))
