@@ -3,7 +3,7 @@ BUGSIZER = $(VENV)/bin/bugsizer
 BUILD = build/miller
 POINT ?= specs/miller-hand.toml
 
-.PHONY: all tables design netlist layout signoff prelayout hand crossings test cells pictures clean
+.PHONY: all tables design walk netlist layout signoff prelayout hand crossings test cells pictures clean
 
 all: signoff
 
@@ -12,11 +12,20 @@ $(BUGSIZER): pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
-tables: $(BUGSIZER)
+# Tables of every length that the gm/ID walk may choose, made once per change of their sources
+TABLES = build/tables/made
+tables: $(TABLES)
+
+$(TABLES): $(BUGSIZER) bugsizer/characterise.py bugsizer/mismatch.py bugsizer/tables.py signoff/miller.limits.toml
 	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
+	touch $@
 
 design: $(BUGSIZER)
 	$(BUGSIZER) design $(POINT) $(BUILD)
+
+# The gm/ID walk, beside the hand point until the block is built from it
+walk: $(TABLES)
+	$(BUGSIZER) size miller --spec specs/miller.toml --model gmid --out build/walk
 
 netlist: design
 	$(BUGSIZER) netlist $(BUILD)
@@ -24,7 +33,7 @@ netlist: design
 layout: design
 	$(BUGSIZER) layout $(BUILD)
 
-signoff: tables netlist layout
+signoff: $(TABLES) netlist layout
 	signoff run signoff/miller.toml
 	$(MAKE) prelayout
 
@@ -43,7 +52,8 @@ crossings: netlist layout
 	-signoff run signoff/crossings.toml --only spec
 	$(VENV)/bin/python doc/crossings.py table build/signoff/crossings/spec/values.csv
 
-test: $(BUGSIZER)
+# the walk's tests read the tables
+test: $(TABLES)
 	$(VENV)/bin/pytest -q
 
 # COMMITTED VIEWS

@@ -126,7 +126,8 @@ def analyse(walk, spec, model, settings, carry):
     rows.append(Hypothesis("supply current", "IB + I0 + I5 (uA)", walk.values["IDD"] * 1e6,
                            spec.supply_current * 1e6, "9"))
 
-    walk.hypotheses += rows
+    # the corner rows take the place of the reference ones of the pass
+    walk.hypotheses = rows
     walk.predictions = predictions
 
     # NEXT PASS: THE SLOW CORNER SETS GM1 AND GM5

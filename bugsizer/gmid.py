@@ -210,7 +210,7 @@ class GmId:
 
     def aspect(self, role, gm):
         state = self.state[self._bias_role(role)]
-        return gm / self.gm_over_id(role) / state["density"] / state["length"] * 1e-6
+        return gm / self.gm_over_id(role) / state["density"] / state["length"]
 
     # OFFSET
     def offset_coefficient(self, role):

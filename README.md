@@ -8,7 +8,7 @@ The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V t
 
 The machine needs Python 3.11 as `python3`, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs the rest (make and rsync from Debian, the Python packages into .venv) and then runs the two commands below.
 
-    make test        # pytest: design point, netlist, layout, benches, tables, walk
+    make test        # tables first, then pytest: design point, netlist, layout, benches, tables, walks
     make signoff     # tables, design point, netlist, layout, signoff run signoff/miller.toml, then make prelayout
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. The core is extracted with wire resistance, and our own pre_layout check runs after the sign-off run and fails CI when gbw or phase_margin misses its limit there (its 'tool:' row in signoff/pending says why it stands in).
@@ -17,8 +17,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | command | reads | writes |
 |---|---|---|
-| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners, mismatch fits, plots |
+| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners, mismatch fits, plots |
 | `bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml` | specification, process parameters and choices | the printed walk and hypotheses, build/miller/design.toml |
+| `bugsizer size miller --spec specs/miller.toml --model gmid` (`make walk` writes to build/walk) | specification, the tables of every locked corner, specs/miller-gmid.toml | the printed walk, its hypotheses and predictions at every locked corner, build/miller/design.toml with the inputs' SHA-256 sums |
 | `bugsizer design specs/miller-hand.toml build/miller` | a typed design point | build/miller/design.toml, after checking it |
 | `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice |
 | `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds |

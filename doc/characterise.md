@@ -2,7 +2,7 @@
 
 The sizing walk reads gm/ID tables of the thick-oxide devices, sweeps of the kit's PSP models, and the mismatch coefficients fitted from the kit's Monte Carlo sections. Both come from one command:
 
-    bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,1,2,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
+    bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
 
 `make tables` runs it, and `make signoff` runs `make tables` first.
 
@@ -31,9 +31,9 @@ A section is swept at every distinct temperature and supply of the locked sign-o
 
 `--temp` sets the temperature of every condition of the sections given, for a corner crossing, and the conditions that then coincide are swept once. Runs go in parallel, up to one per core (`--workers`), and print a line as each finishes.
 
-Every table stores, per um of width, ID, gm, gds, gmb, VTH, VDSAT, PSP's intrinsic cgg, cgs, cgd, cdd and css, the overlaps cgsol, cgdol and cgbov, the junctions cjd and cjs, and the thermal (sid) and flicker (sfl, at 1 Hz) noise current densities, all operating-point variables of the model. Its metadata hold the device, L, section, temperature, supply, width, grid, command, the kit's release heading (from its CHANGELOG) and SHA-256 sums of the model files. A table is written under a temporary name, read back and checked (every analysis at the corner's temperature, every sweep on the grid, every value finite, ID positive for VDS above zero) and only then renamed, so a failed run leaves no table.
+Every table stores, per um of width, ID, gm, gds, gmb, VTH, VDSAT, PSP's intrinsic cgg, cgs, cgd, cdd and css, the overlaps cgsol, cgdol and cgbov, the junctions cjd and cjs, and the thermal (sid) and flicker (sfl, at 1 Hz) noise current densities, all operating-point variables of the model. Its metadata hold the device, L, section, temperature, supply, width, grid, command, the kit's release heading (from its CHANGELOG) and SHA-256 sums of the model files. The kit's release heading reads "Unreleased - 2024-10-14", which does not date the models, so we name the kit by the SHA-256 of its three HV MOS model files read in order (cornerMOShv.lib, sg13g2_moshv_mod.lib, sg13g2_moshv_parm.lib): 563c2f682e9dd0e262e00d58511e6c9ccc4fb1791620f457a42b8bf3a837b763 on this machine, stored in every table as models_sha256 and copied by the walk into its design point. A table is written under a temporary name, read back and checked (every analysis at the corner's temperature, every sweep on the grid, every value finite, ID positive for VDS above zero) and only then renamed, so a failed run leaves no table.
 
-The tables are named `{device}_{section}_{temp}C_{supply}V_L{length}.npz`, for example sg13_hv_nmos_mos_ff_125C_3V_L1.npz, so the two conditions of mos_ff never share a name. The full command writes 40 of them (2 devices, 4 lengths and 5 conditions), 1.27 GB in all. One PNG per device and condition, named like the tables without the length (sg13_hv_nmos_mos_ff_125C_3V.png), shows gm/ID against current density, gm/gds and fT against gm/ID.
+The tables are named `{device}_{section}_{temp}C_{supply}V_L{length}.npz`, for example sg13_hv_nmos_mos_ff_125C_3V_L1.npz, so the two conditions of mos_ff never share a name. The full command (`make tables`) writes 100 of them (2 devices, 10 lengths and 5 conditions), because the gm/ID walk picks each length from the tabled ones. One PNG per device and condition, named like the tables without the length (sg13_hv_nmos_mos_ff_125C_3V.png), shows gm/ID against current density, gm/gds and fT against gm/ID.
 
 ## Lookup
 
@@ -104,3 +104,5 @@ The coefficients above are those of `make tables` at commit dc6db19.
 The target is the full command within 2 minutes on 2 cores. Both times were measured for the 24 tables of mos_tt, mos_ss and mos_ff in one run of `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 6e69ec5, while other jobs ran on the machine's other cores. A second run straight after took 95.9 s beside a plain sweep of 6.2 s. With every core of this machine (nproc 8), `make tables` took 39.7 s at the same commit.
 
 The same benchmark for the 40 tables of the six locked corners, `taskset -c 0,1 .venv/bin/python doc/benchmark_characterise.py --workers 2` at commit 13a7504, took 130.9 s (46 ngspice runs) beside a plain sweep of 5.8 s, a ratio of 22.6 for 40 tables instead of 24. That misses the 2-minute target by 11 s, while other jobs ran on the machine's other cores. The command of `make tables` with `--workers 4` added took 106.4 s for the 40 tables, the fit and the plots, and wrote its last table after 85.1 s, also beside other simulations.
+
+The walk needs the ten lengths of `make tables`, 100 tables in all. That command took 121 s with every core of this machine (nproc 8) on the Makefile of commit d774ee0 before it was committed, while a CI run and other simulations shared the cores. It was not timed on 2 cores, where the 2-minute target is missed by more than before, about two and a half times the 40 tables.
