@@ -257,7 +257,7 @@ def run_one(job, folder, grid, command):
     try:
         with open(temporary, "wb") as handle:
             np.savez(handle, meta=np.array(json.dumps(meta)), **arrays)
-        tables.load(temporary)
+        tables.read(temporary)
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)
@@ -349,7 +349,7 @@ def plot(folder):
     folder = Path(folder)
     groups = {}
     for path in sorted(folder.glob(tables.PATTERN)):
-        table = tables.load(path)
+        table = tables.read(path)
         groups.setdefault((table.device, table.section, table.temp, table.supply), []).append(table)
     if not groups:
         raise tables.TableError(f"no tables in {folder} to plot")

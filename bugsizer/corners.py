@@ -2,6 +2,7 @@ import math
 
 from . import hypotheses, loop
 from .design import draw
+from .spec import SpecError
 from .walk import SETTLED, Carry, Hypothesis
 
 LOADS = (1e-12, 10e-12)  # F, CL of the phase margin row
@@ -30,6 +31,19 @@ def elements(found, cc, rc):
         c1=m5.capacitance("cgg") - cgd5 + m2.capacitance("cdd") + m4.capacitance("cdd"),
         c2=m5.capacitance("cdd") - cgd5 + m6.capacitance("cdd"),
         cgd5=cgd5, cc=cc, rc=rc)
+
+
+def second_pole_reach(gm5, gate5, drain, cc, cload):
+    """The highest second pole (Hz) of loop.figures' closed form that any scale of gm5 gives.
+
+    M5 and M6 keep their densities and lengths, so gm5, the gate load of M5 on N2 (gate5) and
+    the drain load on OUT (drain) all grow with the scale x. The second pole
+    x gm5 CC / (C1 C2' + CC (C1 + C2')) with C1 = x gate5 and C2' = CL + x drain then peaks at
+    x = sqrt(CC CL / (gate5 drain)). The drains of M2 and M4 on N2 are left out of C1, so the
+    value is an upper bound whatever gm1 and gm3 become.
+    """
+    peak = gate5 * cload + cc * (gate5 + drain) + 2 * math.sqrt(gate5 * drain * cc * cload)
+    return gm5 * cc / (2 * math.pi * peak)
 
 
 def offset_sigma(model, devices, found):
@@ -64,7 +78,22 @@ def analyse(walk, spec, model, settings, carry):
         cc = model.cmim_farad(devices["CC"]["w_um"], devices["CC"]["l_um"], corner) * cc_units
         rc = model.rppd_ohm(*rc_size, corner=corner)
         parts = elements(found, cc, rc)
-        results = {cload: loop.figures(parts, cload) for cload in LOADS}
+
+        # A GBW past this reach makes the walk raise gm5 pass after pass until the loop model
+        # breaks, so it is refused here with the reason.
+        reach = second_pole_reach(parts.gm5, found["M5"].capacitance("cgg") - parts.cgd5, parts.c2, cc,
+                                  LOADS[-1])
+        if reach < settings.ratio * spec.gbw:
+            raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} no gm5 "
+                            f"puts the second pole above {reach / 1e6:.4g} MHz with CL {LOADS[-1] * 1e12:g} pF, "
+                            f"under {settings.ratio:g} times the GBW, because the load of M5 and M6 on N2 "
+                            "and OUT grows with gm5")
+        try:
+            results = {cload: loop.figures(parts, cload) for cload in LOADS}
+        except loop.LoopError as error:
+            # a walk that runs away (gm5 grown pass after pass) ends here, so the GBW is named
+            raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} the loop "
+                            f"model fails on pass {walk.passes} of the walk ({error})") from None
         figures_at[corner] = (parts, results)
         inverse_gm5[corner] = 1 / parts.gm5
         rc_at[corner] = rc
@@ -106,7 +135,8 @@ def analyse(walk, spec, model, settings, carry):
     rule_value = model.rppd_ohm(*rc_size, section="res_bcs", temp=hottest)
     rule = hypotheses.zero_rule(rule_value, inverse_gm5)
     rule.found, rule.limit, rule.at_least = rule.limit, rule.found, True
-    rule.assumed = f"RC at res_bcs, {hottest:g} C, at least the largest 1/gm5 (ohm)"
+    largest = max(inverse_gm5, key=inverse_gm5.get)
+    rule.assumed = f"RC at res_bcs, {hottest:g} C, at least the largest 1/gm5, at {largest} (ohm)"
     rows.append(rule)
 
     # SATURATION AT THE LOWEST SUPPLY AND BOTH ENDS OF THE INPUT RANGE

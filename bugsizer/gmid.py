@@ -1,4 +1,3 @@
-import functools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import mismatch, ngspice, tables
+from . import mismatch, ngspice, passives, tables
 from .design import EXPECTED_KIND, MAX_LENGTH_UM, MIN_LENGTH_UM
 from .files import locked_corners
 from .models import ModelError
@@ -117,7 +116,6 @@ class GmId:
         self.draws = 0.0
 
     # TABLES
-    @functools.cache
     def table(self, device, length, corner):
         return tables.for_corner(self.folder, device, length, corner)
 
@@ -324,33 +322,8 @@ class GmId:
         """The rppd body with its heads (ohm) at a corner's resistor section and temperature, by ngspice."""
         if corner is not None:
             section, temp = ngspice.sections(corner)[1], self.corners[corner]["temp"]
-        return _rppd(round(width, 4), round(length, 4), section, float(temp))
+        return passives.rppd_ohm(round(width, 4), round(length, 4), section, float(temp), PASSIVE_RUNS)
 
     def cmim_farad(self, width, length, corner):
-        return _cmim(round(width, 4), round(length, 4), ngspice.sections(corner)[2],
-                     float(self.corners[corner]["temp"]))
-
-
-@functools.cache
-def _rppd(width, length, section, temp):
-    name = f"rppd_w{width:g}_l{length:g}_{section}_{temp:g}C"
-    deck = (f"* {name}\n.lib cornerRES.lib {section}\n.temp {temp:g}\n"
-            f"ir 0 a 1m\nxr a 0 0 rppd w={width:g}u l={length:g}u b=0\n"
-            ".control\nop\nlet rc_ohm = v(a) / 1m\nprint rc_ohm\n.endc\n.end\n")
-    values = ngspice.figures(ngspice.run(deck, PASSIVE_RUNS / name, "rppd"))
-    if "rc_ohm" not in values:
-        raise ngspice.NgspiceError(f"the rppd deck of {name} printed no rc_ohm")
-    return values["rc_ohm"]
-
-
-@functools.cache
-def _cmim(width, length, section, temp):
-    name = f"cmim_w{width:g}_l{length:g}_{section}_{temp:g}C"
-    deck = (f"* {name}\n.lib cornerCAP.lib {section}\n.temp {temp:g}\n"
-            f"vtop top 0 dc 0 ac 1\nxc top 0 cap_cmim w={width:g}u l={length:g}u\n"
-            ".control\nac lin 1 1meg 1meg\nlet cc_f = abs(imag(i(vtop))) / (2 * pi * 1e6)\nprint cc_f\n"
-            ".endc\n.end\n")
-    values = ngspice.figures(ngspice.run(deck, PASSIVE_RUNS / name, "cmim"))
-    if "cc_f" not in values:
-        raise ngspice.NgspiceError(f"the cmim deck of {name} printed no cc_f")
-    return values["cc_f"]
+        return passives.cmim_farad(round(width, 4), round(length, 4), ngspice.sections(corner)[2],
+                                   float(self.corners[corner]["temp"]), PASSIVE_RUNS)

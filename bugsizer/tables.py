@@ -91,10 +91,24 @@ def check(arrays, meta, name):
             raise TableError(f"{name}: the {key} axis does not end at the supply {meta['supply_v']} V")
 
 
+# One Table per file and modification for the whole process: a table holds about 50 MB, and the
+# walk reads each of the 100 tables many times and from several models.
+LOADED = {}
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table file {path}")
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    if key not in LOADED:
+        LOADED[key] = read(path)
+    return LOADED[key]
+
+
+def read(path):
+    """A table read from its file and checked, not kept."""
     try:
         with np.load(path, allow_pickle=False) as data:
             arrays = {key: np.array(data[key]) for key in data.files}

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bugsizer import hypotheses, kit, ngspice  # noqa: E402
+from bugsizer import hypotheses, kit, ngspice, passives  # noqa: E402
 from bugsizer.files import locked_corners  # noqa: E402
 
 WORK = ROOT / "build" / "hand"
@@ -65,14 +65,7 @@ def _sweep(kind, length, section, temp, vdd, vds, vsb, width, ng):
 
 def resistance(rc, res, temp):
     """The rppd of the design point at a resistor section and temperature, heads included (ohm)."""
-    name = f"rppd_w{rc['w_um']:g}_l{rc['l_um']:g}_{res}_{temp:g}C"
-    deck = (f"* {name}\n.lib cornerRES.lib {res}\n.temp {temp:g}\n"
-            f"ir 0 a 1m\nxr a 0 0 rppd w={rc['w_um']:g}u l={rc['l_um']:g}u b=0\n"
-            ".control\nop\nlet rc_ohm = v(a) / 1m\nprint rc_ohm\n.endc\n.end\n")
-    values = ngspice.figures(ngspice.run(deck, WORK / name, "rppd"))
-    if "rc_ohm" not in values:
-        raise ngspice.NgspiceError(f"the rppd deck in {WORK / name} printed no rc_ohm")
-    return values["rc_ohm"]
+    return passives.rppd_ohm(rc["w_um"], rc["l_um"], res, temp, WORK)
 
 
 def at_density(kind, length, corner, density_ua_um, vds=1.0, vsb=0.0):

@@ -3,6 +3,7 @@
 `bugsizer size` sizes the two-stage Miller op-amp step by step as the reference lecture does (Opamp Design Process, slides 2 to 12), from a specification and a device model. The walk is written once. A device model gives it the gm/ID of each device, the aspect ratio or width for a transconductance, the matching coefficients, the gate and drain capacitances and the noise densities, so the walk has no branch on the model's name.
 
     bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml
+    bugsizer size miller --spec specs/miller.toml --model gmid
 
 ## Specification and choices
 
@@ -91,3 +92,131 @@ The walk writes build/miller/design.toml, the interface read by the netlist writ
 - CC is made of square cmim units of at most 5 pF (1.5 fF/um2 and 40 aF/um of edge), and RC is one straight rppd 4 um wide (260 ohm per square and the heads).
 
 The design point also records the walk's predictions and every hypothesis with its found value, limit, margin and status.
+
+## The gm/ID walk on SG13G2
+
+With `--model gmid` the same walk reads the device tables of every locked corner (doc/characterise.md) and the fitted mismatch coefficients instead of a process table. Its choices are in specs/miller-gmid.toml, which the command reads unless `--params` names another file.
+
+| choice | value | why |
+|---|---|---|
+| gm/ID of M1, M3 and M6 to M8 at tt | 16, 9, 8 | pair in moderate inversion, mirror low for offset, sources with headroom |
+| lengths | 0.45 to 4 um, the ten tabled ones | the area optimum takes the shortest tabled length that gives at least its area |
+| L5, L6 to L8 | 0.8 um, 1 um | M5 short so that C1 stays small; its density is the one that gives VGS5 = VGS3 at tt (review R3) |
+| second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives at least 67 deg with 2.5 |
+| GBW margin | 10% at the slow corner, CC at that corner's section (review R1) | |
+| crossover factor | from the loop model at the slow corner | 0.93 on the first pass only |
+| RC | 1.2 times the rule of review R8 and R9 | |
+| designed sigma | 0.8 mV (review R7) | |
+| headroom | 100 mV above VDSAT at 3.0 V and inputs of 1.5 V and 1.65 V | |
+
+The model looks every device up at its own terminal voltages: N1 at VGS3, N2 at VGS5, OUT at the common mode, and the pair's source at the common mode plus VSG1 with its bulk at VDD, so the pair sees its real source-bulk voltage (review R5). A device is sized at its slowest corner, the one where its gm/ID at the chosen current density is least. gm1 is sized for the GBW at the corner where the loop model's GBW is least (ss), with CC at that corner's capacitor section and the crossover factor that the loop model finds there. gm5 comes from the second-pole rule with the device load on OUT added to CL, scaled until the rule holds at every corner. The offset takes the threshold and current-factor coefficients fitted per instance, and the width and length draws of each unit at its own bias, the length draw's current change taken from the slope of ln ID against ln L between neighbouring tabled lengths.
+
+The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ and OUT exactly, with the mirror doublet, RC and CC, Cgd5 and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC and the offset draws go back into the next pass of the walk until they settle within 0.1%, which took 10 passes (about 50 s). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
+
+The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21.
+
+| step | symbol | value | unit | slide |
+|---|---|---|---|---|
+| pair offset coefficient | A | 43.7 | mV2 um2 | 3 |
+| mirror offset coefficient | B | 32.4 | mV2 um2 | 3 |
+| gm3/gm1 | F | 0.5679 |  | 3 |
+| optimum area ratio (WL)3/(WL)1 | a | 0.861 |  | 4 |
+| sigma left for the area terms | sA | 0.729 | mV | 4 |
+| (WL)1 | WL1 | 153 | um2 | 4 |
+| (WL)3 | WL3 | 131.7 | um2 | 4 |
+| Miller capacitor | CC | 10 | pF | 5 |
+| device load on OUT at the slow corner | C2d | 0.2651 | pF | 5 |
+| gm5 factor for the rule at the worst corner | s5 | 1.369 |  | 5 |
+| gm5 from the second pole | gm5 | 2.429 | mS | 5 |
+| CC at the slow corner | CCs | 11 | pF | 5 |
+| crossover factor at the slow corner | k | 0.9356 |  | 5 |
+| gm1 from the GBW | gm1 | 0.8127 | mS | 5 |
+| gm3 | gm3 | 0.4616 | mS | 6 |
+| W/L of M1 | W/L1 | 524.2 |  | 6 |
+| W/L of M3 | W/L3 | 35.45 |  | 6 |
+| W/L of M5 | W/L5 | 190 |  | 6 |
+| W1 | W1 | 314.5 | um | 7 |
+| L1 | L1 | 0.6 | um | 7 |
+| W3 | W3 | 70.91 | um | 7 |
+| L3 | L3 | 2 | um | 7 |
+| L5, short with VGS5 = VGS3 | L5 | 0.8 | um | 7 |
+| W5 | W5 | 152 | um | 7 |
+| I1 | I1 | 63.13 | uA | 9 |
+| tail current I0 | I0 | 126.3 | uA | 9 |
+| second-stage current I5 | I5 | 294.6 | uA | 9 |
+| W/L of M6 | W/L6 | 383.3 |  | 8 |
+| W/L of M7 | W/L7 | 164.3 |  | 8 |
+| W6 | W6 | 383.3 | um | 8 |
+| W7 | W7 | 164.3 | um | 8 |
+| L6 = L7 = L8 | L7 | 1 | um | 8 |
+| reference current IB | IB | 10 | uA | 9 |
+| total supply current | IDD | 430.8 | uA | 9 |
+| RC typical, 1.2 times the rule | RC | 538.2 | ohm | 10 |
+| CGS5 | CGS5 | 0.3724 | pF | 11 |
+| CDB2 | CDB2 | 0.1246 | pF | 11 |
+| CDB4 | CDB4 | 0.04725 | pF | 11 |
+| C1 = CGS5 + CDB2 + CDB4 | C1 | 0.5443 | pF | 11 |
+| C2' = CDB5 + CDB6 | C2' | 0.2511 | pF | 11 |
+| thermal noise density | SVth | 6.446e-17 | V2/Hz | 12 |
+| thermal noise | vn | 8.029 | nV/rtHz | 12 |
+| flicker coefficient | kF | 9.571e-12 | V2 | 12 |
+| flicker corner | fk | 148.5 | kHz | 12 |
+| slew rate I0/CC | SR | 12.63 | V/us | 12 |
+
+Predictions at every locked corner (GBW and phase margin with CL 10 pF unless marked 1p, the zero negative in the left half-plane):
+
+| corner | gm1_ms | gm5_ms | gbw_mhz | pm_deg | pm_1p_deg | gbw_1p_mhz | dc_gain_db | second_pole_mhz | zero_mhz | mirror_pole_mhz | rc_ohm | cc_pf | idd_ua | offset_sigma_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.011 | 3.014 | 15.02 | 76.68 | 93.02 | 15.82 | 82.11 | 42.48 | -77.47 | 89.71 | 537.2 | 9.999 | 430.8 | 0.7508 |
+| ss | 0.8128 | 2.429 | 11 | 76.23 | 90.98 | 11.49 | 81.75 | 34.4 | -77.11 | 75.45 | 599.3 | 11 | 430.8 |  |
+| ff | 1.191 | 3.467 | 19.39 | 74.47 | 92.77 | 20.7 | 82.12 | 48.49 | -91.41 | 98.13 | 481.9 | 8.999 | 430.8 |  |
+| ss_bcs | 0.8128 | 2.429 | 13.03 | 67.65 | 84.67 | 13.84 | 81.75 | 34.07 | -216.8 | 75.45 | 493.2 | 9.005 | 430.8 |  |
+| ff_hot | 0.8436 | 2.533 | 13.53 | 68.44 | 85.47 | 14.36 | 81.2 | 35.52 | -179.4 | 75.96 | 493.2 | 9.005 | 430.8 |  |
+| sf_hot | 0.839 | 2.456 | 13.42 | 67.53 | 84.85 | 14.28 | 81.61 | 34.52 | -205.2 | 76.07 | 493.2 | 9.005 | 430.8 |  |
+
+Every one of the 57 hypothesis rows holds. The tightest of each kind:
+
+| hypothesis | corner | found | limit | margin |
+|---|---|---|---|---|
+| compensation rule, second pole against the GBW | ff | 2.500 | 2.5 | +0%, sized to it |
+| phase margin, CL 10 pF (deg) | sf_hot | 67.53 | 60 | +13% |
+| phase margin, CL 1 pF (deg) | ss_bcs | 84.67 | 60 | +41% |
+| zero, RC against 1/gm5 (ohm) | ss_bcs, and the rule at res_bcs, 125 C | 493.2 | 411.7 | +20% |
+| saturation at 3.0 V, input 1.65 V (V) | ss, M7 | 0.279 | 0.100 | +179% |
+| mirror pole against the GBW | ff | 5.06 | 3 | +69% |
+| first-stage node, C1/CC | ff | 0.062 | 0.2 | +69% |
+| second-stage load, C2'/CL | ss | 0.027 | 0.2 | +87% |
+| offset sigma at tt (mV) | tt | 0.751 | 0.8 | +6% |
+| supply current (uA) | | 430.8 | 500 | +14% |
+
+### Beside the hand point
+
+| | hand point | gm/ID walk |
+|---|---|---|
+| supply current | 440 uA (I0 130, I5 300) | 431 uA (I0 126, I5 295) |
+| pair, per side | 420 um x 0.7 um, 294 um2 | 314.6 um x 0.6 um, 189 um2 |
+| mirror, per side | 120 um x 2 um, 240 um2 | 70.9 um x 2 um, 142 um2 |
+| M5 | 272 um x 0.8 um | 152 um x 0.8 um |
+| RC typical | 432 ohm | 538 ohm |
+| predicted offset sigma at tt | 0.61 mV | 0.75 mV |
+| predicted GBW at ss | 11.5 MHz (first order) | 11.0 MHz (loop model) |
+| least phase margin, CL 10 pF | 65.38 deg at sf_hot after extraction | 67.5 deg at sf_hot predicted at schematic level |
+
+The walk spends less gate area than the hand point, because it sizes the offset to the designed 0.8 mV with the least area, where the hand point kept the pair long and wide. It draws 9 uA less, and keeps gm5 lower (2.43 mS at ss against 3.03 mS) with a larger RC, which the rule allows because 1/gm5 rises with it. 
+### Predictions against simulation
+
+tests/test_gmid_walk.py runs the walk once, writes its netlist and simulates the schematic of its own design point. The figures below were printed by `.venv/bin/pytest -q -s tests/test_gmid_walk.py` on the sources of commit 64ebe21, with the test file before it was committed (34 passed, 1 xfailed, 116 s).
+
+| prediction | against | bound | error |
+|---|---|---|---|
+| gm1 at every locked corner | the sum over the pair's units in the follower's operating point | 3% | +0.8% to +1.1% |
+| gm5 at every locked corner | the same for M5 | 3% | -0.5% to -0.8% |
+| gm5 at tt and ss (review R9) | M5 alone at I5 and VDS = VDD/2 | 3% | under 0.1% |
+| GBW at tt, ss and ff, CL 1 pF and 10 pF | the loop bench | 3% | +2.8% to +2.9% |
+| phase margin, same corners and loads | the loop bench | 2 deg | +0.6 to +1.8 deg, and +2.11 deg at ff with 1 pF (xfail, tests/misses.md) |
+| DC gain at tt | the open-loop bench | 1 dB | -0.09 dB |
+| offset sigma at tt (review R7) | 200 mismatch samples, seeds 1001 to 1200 | 10% | -4.0% (0.751 against 0.782 mV) |
+| VDS - VDSAT of every device at ss, 3.0 V, inputs 1.5 V and 1.65 V (review R5) | the follower's operating point | 30 mV | at most 2.7 mV |
+| the pair's source-bulk voltage, same conditions | the same | 30 mV | under 1 mV |
+
+The simulated VGS5 lies within 16 mV of VGS3 at every corner (review R3, 20 mV), and the predicted GBW at ss is 11.003 MHz (review R1). The loop model reads the GBW 2.8% to 2.9% high everywhere, so the bench puts the walk's point at 10.69 MHz at ss, and a third of review R1's margin goes to that error. Its cause is not found yet: gm1 is 1% high and the pair's tail is taken as AC ground.
