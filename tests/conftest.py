@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from bugsizer import ngspice
+from bugsizer.files import locked_corners
+
 ROOT = Path(__file__).resolve().parents[1]
 HAND_POINT = ROOT / "specs" / "miller-hand.toml"
 
@@ -45,3 +48,17 @@ def write_point(tmp_path):
         path.write_text(dump(data) if isinstance(data, dict) else data)
         return path
     return write
+
+
+def m5_alone(point, corner, title):
+    """A deck of M5 alone at I5 and VDS = VDD/2 at a corner, printing gm5_ms and vds (review R9)."""
+    mos, vdd = point.mos("M5"), locked_corners()[corner]["vdd"]
+    units = "".join(f"xm{index} d g 0 0 {mos.kind} w={mos.unit_w_um:g}u l={mos.l_um:g}u ng={mos.ng}\n"
+                    for index in range(mos.units))
+    gm = " + ".join(f"@n.xm{index}.n{mos.kind}[gm]" for index in range(mos.units))
+
+    # the gate follows the drain, so M5 takes I5 at VDS = VDD/2
+    return (f"* {title} M5 alone at {corner}\n" + ngspice.corner_header(corner)
+            + f"i5 0 d {point.currents['i5_ua']}u\nvref ref 0 {vdd / 2}\negate g 0 d ref 100\n" + units
+            + f".control\nop\nlet gm5_ms = 1000*({gm})\nlet vds = v(d)\nprint gm5_ms\nprint vds\n"
+            ".endc\n.end\n")

@@ -8,7 +8,7 @@ import pytest
 from bugsizer import bench, cli, corners, design, models, netlist, ngspice, spec, walk
 from bugsizer.files import locked_corners
 
-from conftest import ROOT
+from conftest import ROOT, m5_alone
 
 CORNERS = locked_corners()
 SPEC = ROOT / "specs" / "miller.toml"
@@ -246,16 +246,8 @@ def test_vgs5_follows_vgs3(walked, follower, corner):
 def test_gm5_against_a_single_device_run(walked, tmp_path, corner):
     """Review R9: the walk's gm5 against M5 alone at I5 and VDS = VDD/2, within 3%."""
     point = walked.point
-    mos, vdd = point.mos("M5"), CORNERS[corner]["vdd"]
-    units = "".join(f"xm{index} d g 0 0 {mos.kind} w={mos.unit_w_um:g}u l={mos.l_um:g}u ng={mos.ng}\n"
-                    for index in range(mos.units))
-    gm = " + ".join(f"@n.xm{index}.n{mos.kind}[gm]" for index in range(mos.units))
-
-    # the gate follows the drain, so M5 takes I5 at VDS = VDD/2
-    deck = (f"* gm/ID walk M5 alone at {corner}\n" + ngspice.corner_header(corner)
-            + f"i5 0 d {point.currents['i5_ua']}u\nvref ref 0 {vdd / 2}\negate g 0 d ref 100\n" + units
-            + f".control\nop\nlet gm5_ms = 1000*({gm})\nlet vds = v(d)\nprint gm5_ms\nprint vds\n"
-            ".endc\n.end\n")
+    vdd = CORNERS[corner]["vdd"]
+    deck = m5_alone(point, corner, "gm/ID walk")
     values = printed(ngspice.run(deck, tmp_path), ["gm5_ms", "vds"])
     predicted = point.predictions[corner]["gm5_ms"]
     print(f"{corner}: gm5 predicted {predicted:.4f} mS, M5 alone {values['gm5_ms']:.4f} mS, "

@@ -6,7 +6,7 @@ import pytest
 from bugsizer import bench, design, hypotheses, netlist, ngspice
 from bugsizer.files import locked_corners
 
-from conftest import HAND_POINT, ROOT
+from conftest import HAND_POINT, ROOT, m5_alone
 
 CORNERS = locked_corners()
 SPEC = importlib.util.spec_from_file_location("sweep", ROOT / "specs" / "hand" / "sweep.py")
@@ -64,16 +64,8 @@ def test_gbw_at_ss_has_the_margin_of_review_r1(tmp_path):
 def test_gm5_against_a_single_device_run(tmp_path, corner):
     """Review R9: the hand point's gm5 against M5 alone at I5 and VDS = VDD/2, within 3%."""
     point = design.load(HAND_POINT)
-    mos, vdd = point.mos("M5"), CORNERS[corner]["vdd"]
-    units = "".join(f"xm{index} d g 0 0 {mos.kind} w={mos.unit_w_um:g}u l={mos.l_um:g}u ng={mos.ng}\n"
-                    for index in range(mos.units))
-    gm = " + ".join(f"@n.xm{index}.n{mos.kind}[gm]" for index in range(mos.units))
-
-    # the gate follows the drain, so M5 takes I5 at VDS = VDD/2
-    deck = (f"* M5 alone at {corner}\n" + ngspice.corner_header(corner)
-            + f"i5 0 d {point.currents['i5_ua']}u\nvref ref 0 {vdd / 2}\negate g 0 d ref 100\n" + units
-            + f".control\nop\nlet gm5_ms = 1000*({gm})\nlet vds = v(d)\nprint gm5_ms\nprint vds\n"
-            ".endc\n.end\n")
+    vdd = CORNERS[corner]["vdd"]
+    deck = m5_alone(point, corner, "hand point")
     values = ngspice.figures(ngspice.run(deck, tmp_path))
     assert values["vds"] == pytest.approx(vdd / 2, abs=0.02)
     assert point.predictions[corner]["gm5_ms"] == pytest.approx(values["gm5_ms"], rel=0.03)
