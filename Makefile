@@ -1,9 +1,9 @@
 VENV ?= .venv
 BUGSIZER = $(VENV)/bin/bugsizer
 BUILD = build/miller
-POINT ?= specs/miller-hand.toml
+HAND_POINT = tests/cases/miller-hand.toml
 
-.PHONY: all tables design walk netlist layout signoff prelayout hand crossings test cells pictures clean
+.PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean
 
 all: signoff
 
@@ -20,12 +20,13 @@ $(TABLES): $(BUGSIZER) bugsizer/characterise.py bugsizer/mismatch.py bugsizer/ta
 	$(BUGSIZER) characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf
 	touch $@
 
-design: $(BUGSIZER)
-	$(BUGSIZER) design $(POINT) $(BUILD)
+# The design point of the block: the gm/ID walk
+design: $(TABLES)
+	$(BUGSIZER) size miller --spec specs/miller.toml --model gmid --out $(BUILD)
 
-# The gm/ID walk, beside the hand point until the block is built from it
-walk: $(TABLES)
-	$(BUGSIZER) size miller --spec specs/miller.toml --model gmid --out build/walk
+# The earlier hand point, in place of the walk's, for studies of it
+hand-point: $(BUGSIZER)
+	$(BUGSIZER) design $(HAND_POINT) $(BUILD)
 
 netlist: design
 	$(BUGSIZER) netlist $(BUILD)

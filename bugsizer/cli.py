@@ -120,7 +120,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("design", help="check a typed design point and place it in a build folder")
-    command.add_argument("point", help="design point file, such as specs/miller-hand.toml")
+    command.add_argument("point", help="design point file, such as tests/cases/miller-hand.toml")
     command.add_argument("folder", help="build folder, such as build/miller")
     command.set_defaults(run=_design)
 

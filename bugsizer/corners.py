@@ -170,7 +170,8 @@ def analyse(walk, spec, model, settings, carry):
         parts.gm5 / walk.values["gm5"])
     worst = max(inverse_gm5.values())
     # aimed a settling tolerance above the rule, so that a settled walk meets it at its worst corner
-    shortfall = (1 + SETTLED) * max(settings.ratio * result[LOADS[-1]].gbw_hz / result[LOADS[-1]].second_pole_hz
+    shortfall = (1 + SETTLED) * max(walk.values["rule"] * result[LOADS[-1]].gbw_hz
+                                    / result[LOADS[-1]].second_pole_hz
                                     for _, result in figures_at.values())
     rc_typical = settings.rc_margin * worst * model.rppd_ohm(*rc_size, section="res_typ", temp=27.0) \
         / rule_value if settings.rc_margin else 0.0

@@ -680,7 +680,8 @@ def _cap_columns(count, pitch, width, height):
 def write_core(layout, point):
     """The whole core: both central cells, the M5 array, the M6 to M8 array, CC and RC, wired."""
     units = [point.mos(name) for name in ("M6", "M7", "M8")]
-    if len({(mos.unit_w_um, mos.l_um, mos.ng) for mos in units}) > 1:
+    # unit widths are quotients of drawn totals, so they are compared as design.load compares them
+    if len({(round(mos.unit_w_um, 6), mos.l_um, mos.ng) for mos in units}) > 1:
         raise design_point.DesignError("devices M6, M7 and M8 must be built from one unit to share an array")
     rc = point.passives["RC"]
     if rc.bends:
@@ -762,12 +763,21 @@ def write_core(layout, point):
     canvas.pin(METAL1, "VDD", middle - WIDE // 2, 0, middle + WIDE // 2, TRACK)
 
     # VSS
-    # Metal1 from the M5 ring to the mirror ring above RC, and out to the
-    # left edge.
-    strap_top = min(driver.ring.top, mirror.ring.top) - TAP_METAL_INSET
-    strap = db.Box(driver.ring.right - TAP_WIDTH + TAP_METAL_INSET, strap_top - WIDE,
-                   mirror.ring.left + TAP_WIDTH - TAP_METAL_INSET, strap_top)
-    if strap.bottom < mirror.ring.bottom + TAP_METAL_INSET or strap.bottom < heads[-1].top + RING_GAP:
+    # Metal1 from the M5 ring to the mirror ring, across RC above its top head
+    # or, for an RC longer than the M5 block, over its body between the heads,
+    # and out to the left edge.
+    def strap_at(top):
+        return db.Box(driver.ring.right - TAP_WIDTH + TAP_METAL_INSET, top - WIDE,
+                      mirror.ring.left + TAP_WIDTH - TAP_METAL_INSET, top)
+
+    def clear(box):
+        return (box.bottom >= max(mirror.ring.bottom, driver.ring.bottom) + TAP_METAL_INSET
+                and all(box.bottom >= head.top + RING_GAP or box.top <= head.bottom - RING_GAP for head in heads))
+
+    highest = min(driver.ring.top, mirror.ring.top) - TAP_METAL_INSET
+    tops = [highest] + [head.bottom - RING_GAP for head in reversed(heads) if head.bottom - RING_GAP < highest]
+    strap = next((strap_at(top) for top in tops if clear(strap_at(top))), None)
+    if strap is None:
         raise design_point.DesignError("RC and the mirror load do not leave room for VSS beside M5")
     canvas.box(METAL1, strap.left, strap.bottom, strap.right, strap.top)
     middle = driver.ring.center().y

@@ -185,8 +185,10 @@ def _pass(spec, model, found, carry):
         load += carry.c2
     if carry.gm5_scale != 1.0:
         walk.step("s5", "gm5 factor for the rule at the worst corner", carry.gm5_scale, "", 1, "5")
+    rule = found.ratio  # second pole over the GBW
+    walk.values["rule"] = rule
     gm5 = walk.step("gm5", "gm5 from the second pole",
-                    found.ratio * 2 * math.pi * gbw * load * carry.gm5_scale, "mS", 1e-3, "5")
+                    rule * 2 * math.pi * gbw * load * carry.gm5_scale, "mS", 1e-3, "5")
     if carry.cc_scale != 1.0 or found.crossover_from_loop:
         walk.step("CCs", "CC at the slow corner", cc * carry.cc_scale, "pF", 1e-12, "5")
         walk.step("k", "crossover factor at the slow corner", carry.crossover, "", 1, "5")

@@ -8,7 +8,7 @@ from bugsizer import ngspice
 from bugsizer.files import locked_corners
 
 ROOT = Path(__file__).resolve().parents[1]
-HAND_POINT = ROOT / "specs" / "miller-hand.toml"
+HAND_POINT = ROOT / "tests" / "cases" / "miller-hand.toml"
 
 
 def _value(value):
@@ -34,6 +34,18 @@ def dump(data):
             lines.append("")
         lines.append("")
     return "\n".join(lines)
+
+
+@pytest.fixture(scope="session")
+def hand_core(tmp_path_factory):
+    """The hand point's core netlist, a fixed test input now that cells/ comes from the walk."""
+    import shutil
+
+    from bugsizer import netlist
+    folder = tmp_path_factory.mktemp("hand_core")
+    shutil.copyfile(HAND_POINT, folder / "design.toml")
+    netlist.write(folder)
+    return folder / "miller.spice"
 
 
 @pytest.fixture

@@ -10,7 +10,6 @@ BENCHES = ROOT / "benches"
 TWO_POLE = ROOT / "tests" / "cases" / "two_pole_amp.spice"
 RESONANT = ROOT / "tests" / "cases" / "resonant_amp.spice"
 LOADED_INN = ROOT / "tests" / "cases" / "loaded_inn_amp.spice"
-CORE = ROOT / "cells" / "miller.spice"
 
 
 def two_pole(cload, gm1=1e-3, r1=1e5, c1=1.5915e-9, gm2=0.1, r2=1e3, c2=4.3e-12):
@@ -140,28 +139,28 @@ def test_openloop_bench_against_hand_gain(tmp_path):
     assert values["open_pm_deg"] == pytest.approx(margin, abs=0.2)
 
 
-def test_phase_margin_of_open_loop_bench_against_loop_probe_at_tt(tmp_path):
+def test_phase_margin_of_open_loop_bench_against_loop_probe_at_tt(tmp_path, hand_core):
     """Second simulation of the core: slide 13's bench against the Tian probe, within 3 deg."""
-    loop = bench.run(BENCHES / "loop.sp", CORE, "tt", tmp_path / "loop", cload="10p")
-    open_loop = bench.run(BENCHES / "openloop.sp", CORE, "tt", tmp_path / "open", cload="10p")
+    loop = bench.run(BENCHES / "loop.sp", hand_core, "tt", tmp_path / "loop", cload="10p")
+    open_loop = bench.run(BENCHES / "openloop.sp", hand_core, "tt", tmp_path / "open", cload="10p")
     assert open_loop["open_pm_deg"] == pytest.approx(loop["pm_deg"], abs=3)
     assert open_loop["unity_mhz"] == pytest.approx(loop["gbw_mhz"], rel=0.03)
     assert open_loop["gain_db"] == pytest.approx(loop["loop_gain_db"], abs=0.5)
 
 
-def test_supply_current_against_the_design_currents(tmp_path):
+def test_supply_current_against_the_design_currents(tmp_path, hand_core):
     """Hand sum of IBIAS, I0 and I5 against the supply bench at tt, within 3%."""
     currents = design.load(HAND_POINT).currents
-    values = bench.run(BENCHES / "supply.sp", CORE, "tt", tmp_path)
+    values = bench.run(BENCHES / "supply.sp", hand_core, "tt", tmp_path)
     assert values["idd_ua"] == pytest.approx(sum(currents.values()), rel=0.03)
     assert values["idd_end_ua"] == pytest.approx(values["idd_ua"], rel=0.001)
     assert abs(values["out_error_mv"]) < 1
     assert abs(values["bias_error_mv"]) < 1
 
 
-def test_startup_against_the_ramp(tmp_path):
+def test_startup_against_the_ramp(tmp_path, hand_core):
     """A follower of VDD/2 that keeps up with a 5 us ramp crosses 99% of its final value at 4.95 us."""
-    values = bench.run(BENCHES / "supply.sp", CORE, "tt", tmp_path)
+    values = bench.run(BENCHES / "supply.sp", hand_core, "tt", tmp_path)
     assert values["startup_us"] == pytest.approx(0.99 * 5.0, abs=0.05)
 
 
@@ -170,13 +169,13 @@ def test_bench_with_a_missing_netlist(tmp_path):
         bench.deck(BENCHES / "loop.sp", tmp_path / "nothing.spice", "tt", cload="1p")
 
 
-def test_bench_at_an_unknown_corner():
+def test_bench_at_an_unknown_corner(hand_core):
     with pytest.raises(bench.BenchError, match="unknown corner 'nokit'"):
-        bench.deck(BENCHES / "loop.sp", CORE, "nokit", cload="1p")
+        bench.deck(BENCHES / "loop.sp", hand_core, "nokit", cload="1p")
 
 
-def test_bench_without_a_title_line(tmp_path):
+def test_bench_without_a_title_line(tmp_path, hand_core):
     deck = tmp_path / "untitled.sp"
     deck.write_text("vdd vdd 0 {vdd}\n.end\n")
     with pytest.raises(bench.BenchError, match="no title line"):
-        bench.deck(deck, CORE, "tt")
+        bench.deck(deck, hand_core, "tt")

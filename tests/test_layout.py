@@ -504,3 +504,24 @@ def test_bent_rc_is_drawn(tmp_path):
     data = tomllib.loads(HAND_POINT.read_text())
     data["device"]["RC"]["bends"] = 1
     _build(tmp_path, dump(data))
+
+
+# DESIGN POINTS OF THE WALK
+def test_sources_whose_unit_widths_differ_only_by_rounding(tmp_path):
+    """M8 as 3 units of 19.53 um in all gives 6.510000000000001 um a unit, M6 and M7 6.51 um."""
+    data = tomllib.loads(HAND_POINT.read_text())
+    for name, units in (("M6", 30), ("M7", 13), ("M8", 3)):
+        data["device"][name].update(w_um=round(6.51 * units, 4), fingers=units, units=units)
+    assert round(6.51 * 3, 4) / 3 != 6.51
+    paths = _build(tmp_path, dump(data))
+    assert "miller.gds" in {path.name for path in paths}
+
+
+def test_rc_longer_than_the_m5_block(tmp_path):
+    """The gm5_factor fault's point: a small M5 beside an RC of 20.5 um, with VSS strapped over its body."""
+    data = tomllib.loads(HAND_POINT.read_text())
+    data["device"]["M5"].update(w_um=57.2, fingers=8, units=2)
+    data["device"]["RC"].update(l_um=20.5)
+    paths = _build(tmp_path, dump(data))
+    source, cell = _read(tmp_path, "miller")
+    assert "miller.gds" in {path.name for path in paths} and cell is not None

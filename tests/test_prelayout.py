@@ -4,10 +4,6 @@ import pytest
 
 from bugsizer import cli, prelayout
 
-from conftest import ROOT
-
-CORE = ROOT / "cells" / "miller.spice"
-
 EXTRACTED = """* miller, extracted by Magic
 .subckt miller INP INN OUT IBIAS VDD VSS
 X0 n2 n1 VSS VSS sg13_hv_nmos ad=2.85p pd=15.38u as=5.1p ps=30.68u w=15u l=2u pre_layout=0
@@ -23,10 +19,10 @@ C0 OUT VSS 1.5f
 """
 
 
-def as_extracted(tmp_path, rc_length=None):
-    """The committed core with pre_layout=0 on every MOS, as an extraction writes it."""
+def as_extracted(tmp_path, core, rc_length=None):
+    """The hand core with pre_layout=0 on every MOS, as an extraction writes it."""
     lines = []
-    for line in CORE.read_text().splitlines():
+    for line in core.read_text().splitlines():
         if re.search(r"\bsg13_hv_[np]mos\b", line) and line.upper().startswith("X"):
             line += " pre_layout=0"
         if rc_length and line.startswith("XRC "):
@@ -106,14 +102,14 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "is missing" in capsys.readouterr().err
 
 
-def test_core_passes_and_first_rc_misses_the_phase_margin(tmp_path, capsys):
+def test_core_passes_and_first_rc_misses_the_phase_margin(tmp_path, capsys, hand_core):
     """The hand core with pre_layout=0 restored passes; with the first point's RC (3.8 um) it
     misses the phase margin when hot with bcs passives, as the corner crossings showed."""
-    assert cli.main(["prelayout", str(as_extracted(tmp_path)), "--out", str(tmp_path / "good")]) == 0
+    assert cli.main(["prelayout", str(as_extracted(tmp_path, hand_core)), "--out", str(tmp_path / "good")]) == 0
     capsys.readouterr()
     short = tmp_path / "short"
     short.mkdir()
-    assert cli.main(["prelayout", str(as_extracted(short, rc_length=3.8)), "--out", str(short / "run")]) == 1
+    assert cli.main(["prelayout", str(as_extracted(short, hand_core, rc_length=3.8)), "--out", str(short / "run")]) == 1
     output = capsys.readouterr().out
     assert re.search(r"\| phase_margin \| at least 60 deg \| 5[0-9.]+ deg \| (ss_bcs|ff_hot|sf_hot) ", output)
     assert "pre_layout check FAILED: phase_margin" in output

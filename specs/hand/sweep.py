@@ -12,7 +12,7 @@ from bugsizer import hypotheses, kit, ngspice, passives  # noqa: E402
 from bugsizer.files import locked_corners  # noqa: E402
 
 WORK = ROOT / "build" / "hand"
-POINT = ROOT / "specs" / "miller-hand.toml"
+POINT = ROOT / "tests" / "cases" / "miller-hand.toml"
 WIDTH_UM = 10.0
 RC_MARGIN = 1.2  # RC at bcs, hot, over the largest 1/gm5
 

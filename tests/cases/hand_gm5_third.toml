@@ -1,6 +1,6 @@
 # The hand point with gm5 divided by 3, as the gm5_factor fault would size it: M5
 # and I5 a third (M6 10 units instead of 30), RC three times (1.30 kOhm at tt).
-# Everything else is specs/miller-hand.toml.
+# Everything else is tests/cases/miller-hand.toml.
 
 # INPUT PAIR, W/L for gm1 at ss with body effect, L long enough that the
 # length draw stays small beside the threshold draw

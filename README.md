@@ -19,12 +19,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|---|
 | `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners, mismatch fits, plots |
 | `bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml` | specification, process parameters and choices | the printed walk and hypotheses, build/miller/design.toml |
-| `bugsizer size miller --spec specs/miller.toml --model gmid` (`make walk` writes to build/walk) | specification, the tables of every locked corner, specs/miller-gmid.toml | the printed walk, its hypotheses and predictions at every locked corner, build/miller/design.toml with the inputs' SHA-256 sums |
-| `bugsizer design specs/miller-hand.toml build/miller` | a typed design point | build/miller/design.toml, after checking it |
+| `bugsizer size miller --spec specs/miller.toml --model gmid` (`make design`) | specification, the tables of every locked corner, specs/miller-gmid.toml | the printed walk, its hypotheses and predictions at every locked corner, build/miller/design.toml with the inputs' SHA-256 sums |
+| `bugsizer design tests/cases/miller-hand.toml build/miller` (`make hand-point`) | a typed design point | build/miller/design.toml, after checking it |
 | `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice |
 | `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds |
 | `bugsizer prelayout build/signoff/miller/netlists/miller.spice` (`make prelayout`) | the core extracted by `signoff run`, the locked limits | the loop bench at every locked corner with the kit's pre_layout=1 restored, the gbw and phase_margin rows held to their limits |
-| `make hand` (specs/hand/sweep.py) | specs/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
+| `make hand` (specs/hand/sweep.py) | tests/cases/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
 | `make crossings` (doc/crossings.py) | the locked limits, the core | signoff/crossings.toml, `signoff run` of it at every crossing (outside CI), the table of doc/crossings.md |
 
 The netlist writer and the layout generator read the design point independently, so LVS compares two separate paths from the same numbers. The committed schematics in cells/ are generated (`make cells`) and must equal a fresh build (`[[rebuilt]]` in signoff/miller.toml).
