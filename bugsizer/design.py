@@ -222,10 +222,11 @@ def draw(walk):
     size = {role: (width * 1e6, length * 1e6) for role, (width, length) in walk.devices.items()}
     devices = {}
 
-    # PAIR AND MIRROR, two fingers a unit
+    # PAIR AND MIRROR, two fingers a unit and an even count of units, so that each side has as
+    # many units in both rows and the sides share a centroid in x and y
     for roles in (("M1", "M2"), ("M3", "M4")):
         width, length = size[roles[0]]
-        fingers = _fingers(width, PAIR_FINGER_UM, 2)
+        fingers = _fingers(width, PAIR_FINGER_UM, 4)
         if roles[0] == "M1" and fingers > PAIR_MAX_FINGERS:
             fingers = PAIR_MAX_FINGERS
         for role in roles:

@@ -86,7 +86,7 @@ The walk with the lecture's parameters, printed by the command above at commit 9
 
 The walk writes build/miller/design.toml, the interface read by the netlist writer and the layout generator. The devices are drawn from the walk's widths and lengths on the kit's 10 nm grid and minimum lengths:
 
-- M1 to M4 get two fingers a unit, with fingers of at most 15 um and at most 24 fingers per side in the pair.
+- M1 to M4 get two fingers a unit and an even number of units per side, so that both rows of a common-centroid array hold as many units of each side, with fingers of at most 15 um and at most 24 fingers per side in the pair.
 - M5 gets four fingers a unit, with fingers of at most 10 um.
 - M6, M7 and M8 are built from one unit, a split of M8 chosen so that M6 and M7 are whole multiples of it within 2%.
 - CC is made of square cmim units of at most 5 pF (1.5 fF/um2 and 40 aF/um of edge), and RC is one straight rppd 4 um wide (260 ohm per square and the heads).
