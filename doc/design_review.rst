@@ -12,10 +12,10 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - covered by
    * - R1
      - gm1 sized at ss with CC at wcs, the crossover factor and 10% margin
-     - The gbw row of ``signoff run signoff/miller.toml`` at ss, after extraction with CC at its wcs value (11.40 MHz in ``.ci/run`` at commit 13a7504, 11.21 MHz in the pre_layout check of the same run). ``tests/test_hand_point.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the hand point to 11 MHz at ss from the simulated gm1 and the wcs CC. ``tests/test_gmid_walk.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the gm/ID walk's predicted GBW at ss to at least 11 MHz (11.003 MHz), and ``test_loop_gbw_against_the_bench`` holds the loop model within 3% of the loop bench at tt, ss and ff (it reads 2.8% to 2.9% high, so the bench gives 10.69 MHz at ss).
+     - The gbw row of ``signoff run signoff/miller.toml`` at ss, after extraction with CC at its wcs value: 11.16 MHz on the walk's block (10.97 MHz in the pre_layout check) at commit 343428a, where the walk sizes for 15% because its loop model reads about 3% high; the hand point read 11.40 MHz at commit 13a7504. ``tests/test_hand_point.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the hand point to 11 MHz at ss from the simulated gm1 and the wcs CC. ``tests/test_gmid_walk.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the gm/ID walk's predicted GBW at ss to at least 11 MHz (11.50 MHz with the 15% margin), and ``test_loop_gbw_against_the_bench`` compares the loop model with the loop bench at tt, ss and ff (3.2% to 3.4% high, past the 3% goal, listed in tests/misses.md).
    * - R2
      - the walk writes the design point with FAILED hypotheses and exits 0; RC = 1/gm5 at tt, later replaced by the rule of R8 and R9
-     - RC = 1/gm5 at tt was replaced by the rule of R8 and R9, which the rows below cover. ``tests/test_walk.py::test_gbw_just_past_a_hypothesis`` runs the square-law walk at a GBW 1% past the one at which a hypothesis fails: it prints FAILED, records it, writes a design point that loads, and exits 0 (and 1% short of it, nothing fails). The gm/ID walk prints every hypothesis at every locked corner with its margin, and all 57 hold on its own point (doc/sizing.md); tests/test_corners.py holds each kind of hypothesis just inside and just past its limit through the printed and recorded status. The gm5_factor fault entry is not built yet.
+     - RC = 1/gm5 at tt was replaced by the rule of R8 and R9, which the rows below cover. ``tests/test_walk.py::test_gbw_just_past_a_hypothesis`` runs the square-law walk at a GBW 1% past the one at which a hypothesis fails: it prints FAILED, records it, writes a design point that loads, and exits 0 (and 1% short of it, nothing fails). The gm/ID walk prints every hypothesis at every locked corner with its margin, and all 57 hold on its own point (doc/sizing.md); tests/test_corners.py holds each kind of hypothesis just inside and just past its limit through the printed and recorded status. The gm5_factor fault entry (signoff/miller.toml) rebuilds the block from the walk with the factor of its gm5 rule dropped, and ``signoff run`` finds it at 47.53 deg at ss_bcs (faults PASS); ``tests/test_sized_block.py`` checks that the faulted walk prints FAILED on the compensation rule at every corner and still writes its design point.
    * - R3
      - M5 short with VGS5 = VGS3
      - The supply_current and phase_margin rows of ``signoff run signoff/miller.toml`` at every locked corner after extraction (at most 443.1 uA, at least 65.38 deg in ``.ci/run`` at commit 13a7504), and ``tests/test_hand_point.py::test_vgs5_follows_vgs3`` at every corner on the hand point (M5 at 0.8 um, M3 at 2 um). ``tests/test_gmid_walk.py::test_vgs5_follows_vgs3`` holds the gm/ID walk's point to 20 mV at every corner (at most 15.7 mV, at ss and ss_bcs).
@@ -36,7 +36,7 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - The phase_margin row of ``signoff run signoff/miller.toml`` at all six locked corners after extraction with wire resistance (at least 65.38 deg, at sf_hot with CL 10 pF, in ``.ci/run`` at commit 13a7504). ``tests/test_hypotheses.py`` holds the rule itself: a case 1% past it fails, one just inside holds, the largest 1/gm5 is found in either order, and missing or garbled figures fail. The corner-crossing study (doc/crossings.md) ran the loop, open-loop and supply benches after extraction at all 90 combinations of section, supply, temperature and passives. The gm/ID walk prints the zero at every locked corner and the rule, with the rppd simulated at each corner's section and temperature (20% margin at ss_bcs on its own point).
    * - R9
      - RC of the hand point at least about 357 ohm typical; gm5 checked at tt and at mos_ss, 125 C; the gm5_factor fault measured again
-     - ``tests/test_hand_point.py::test_gm5_against_a_single_device_run`` holds the hand point's gm5 within 3% of M5 alone at I5 and VDS = VDD/2 (3.783 mS at tt and 3.032 mS at ss against 3.78 and 3.03). ``test_rc_rule_against_the_whole_core`` holds the drawn rppd at bcs and 125 C (397 ohm) against 1/gm5 of the whole core at ss_bcs, ff_hot and sf_hot with at least 10% margin, and ``test_hand_sweep_refuses_an_rc_that_breaks_the_rule`` stops the hand sweep for the first point's RC. ``make hand`` prints RC and 1/gm5 at every locked corner. The hand point with gm5 divided by 3 and RC three times still misses the phase margin after extraction (51.80 deg at ss_bcs, design note). ``tests/test_gmid_walk.py::test_gm5_against_a_single_device_run`` holds the gm/ID walk's gm5 within 3% of M5 alone at tt and ss (under 0.1%). The gm5_factor fault entry is not built yet.
+     - ``tests/test_hand_point.py::test_gm5_against_a_single_device_run`` holds the hand point's gm5 within 3% of M5 alone at I5 and VDS = VDD/2 (3.783 mS at tt and 3.032 mS at ss against 3.78 and 3.03). ``test_rc_rule_against_the_whole_core`` holds the drawn rppd at bcs and 125 C (397 ohm) against 1/gm5 of the whole core at ss_bcs, ff_hot and sf_hot with at least 10% margin, and ``test_hand_sweep_refuses_an_rc_that_breaks_the_rule`` stops the hand sweep for the first point's RC. ``make hand`` prints RC and 1/gm5 at every locked corner. The hand point with gm5 divided by 3 and RC three times still misses the phase margin after extraction (51.80 deg at ss_bcs, design note). ``tests/test_gmid_walk.py::test_gm5_against_a_single_device_run`` holds the gm/ID walk's gm5 within 3% of M5 alone at tt and ss (under 0.1%). The gm5_factor fault entry fails spec:phase_margin on the faulted block (47.53 deg at ss_bcs after extraction, design note).
    * - R10
      - our own check of gbw and phase_margin on the extracted netlist with pre_layout=1 at every locked corner
      - ``make prelayout`` (``bugsizer prelayout``), run by ``make signoff`` in CI after ``signoff run``, at all six locked corners with CL 1 pF and 10 pF (at least 63.99 deg and 11.21 MHz in ``.ci/run`` at commit 13a7504), and the 'tool:' row ``check:pre-layout`` in signoff/pending. ``tests/test_prelayout.py`` holds it: only the flag of each MOS instance changes, a netlist without the flag is refused, a figure just past each limit fails, the worst corner is found in either order, a missing netlist fails, and the hand core with the first point's RC fails the phase margin.

@@ -9,7 +9,7 @@ The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V t
 The machine needs Python 3.11 as `python3`, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs the rest (make and rsync from Debian, the Python packages into .venv) and then runs the two commands below.
 
     make test        # tables first, then pytest: design point, netlist, layout, benches, tables, walks
-    make signoff     # tables, design point, netlist, layout, signoff run signoff/miller.toml, then make prelayout
+    make signoff     # tables, the gm/ID walk's design point, netlist, layout, signoff run signoff/miller.toml with its fault, then make prelayout
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. The core is extracted with wire resistance, and our own pre_layout check runs after the sign-off run and fails CI when gbw or phase_margin misses its limit there (its 'tool:' row in signoff/pending says why it stands in).
 
@@ -38,7 +38,7 @@ numpy, scipy, spicelib, jinja2, klayout (for klayout.db and the kit's PCells), m
 | path | contents |
 |---|---|
 | bugsizer/ | the package |
-| specs/ | the hand design point and the sweeps behind it |
+| specs/ | the specification, the gm/ID walk's choices, and the sweeps behind the earlier hand point |
 | cells/ | generated schematics of the core and its central cells |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest cases, fixtures, fault patches |

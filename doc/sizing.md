@@ -103,7 +103,7 @@ With `--model gmid` the same walk reads the device tables of every locked corner
 | lengths | 0.45 to 4 um, the ten tabled ones | the area optimum takes the shortest tabled length that gives at least its area |
 | L5, L6 to L8 | 0.8 um, 1 um | M5 short so that C1 stays small; its density is the one that gives VGS5 = VGS3 at tt (review R3) |
 | second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives at least 67 deg with 2.5 |
-| GBW margin | 10% at the slow corner, CC at that corner's section (review R1) | |
+| GBW margin | 15% at the slow corner, CC at that corner's section | review R1 asks 10%; the loop model reads about 3% high and the extraction takes 2%, so the first block built with 10% reached only 10.73 MHz at ss (design note, Attempts) |
 | crossover factor | from the loop model at the slow corner | 0.93 on the first pass only |
 | RC | 1.2 times the rule of review R8 and R9 | |
 | designed sigma | 0.8 mV (review R7) | |
@@ -113,7 +113,7 @@ The model looks every device up at its own terminal voltages: N1 at VGS3, N2 at 
 
 The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ and OUT exactly, with the mirror doublet, RC and CC, Cgd5 and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC and the offset draws go back into the next pass of the walk until they settle within 0.1%, which took 10 passes (about 50 s). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
 
-The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21.
+The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21, with the 10% GBW margin it had then. With 15% the block draws 451.9 uA and predicts 11.50 MHz at ss (design note, Design point).
 
 | step | symbol | value | unit | slide |
 |---|---|---|---|---|
