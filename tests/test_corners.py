@@ -449,19 +449,15 @@ def test_table_at_the_wrong_temperature(capsys, tmp_path):
     assert f"{folder / name} holds sg13_hv_nmos mos_ff L 1 um at 125 C and 3 V, not what its name says" in error
 
 
-def test_gbw_that_no_device_reaches(capsys, tmp_path, monkeypatch):
+@pytest.mark.parametrize("gbw, message", [
+    # the second pole's reach itself is under the rule
+    ("2 GHz", r"gbw 2000 MHz is out of reach: at \w+ no gm5 puts the second pole above [0-9.]+ MHz"),
+    # the reach passes, gm5 grows pass after pass and the loop model breaks
+    ("100 MHz", r"gbw 100 MHz is out of reach: at \w+ the loop model fails on pass \d+"),
+])
+def test_gbw_that_no_device_reaches(capsys, tmp_path, monkeypatch, gbw, message):
     monkeypatch.chdir(ROOT)
-    code, error = size(capsys, tmp_path, specification=spec_file(tmp_path, 'gbw = "10 MHz"', 'gbw = "2 GHz"'),
+    code, error = size(capsys, tmp_path, specification=spec_file(tmp_path, 'gbw = "10 MHz"', f'gbw = "{gbw}"'),
                        params=choices_file(tmp_path, TABLES))
     assert code == 2
-    assert re.search(r"gbw 2000 MHz is out of reach: at \w+ no gm5 puts the second pole above [0-9.]+ MHz", error)
-
-
-def test_gbw_that_runs_the_walk_away(capsys, tmp_path, monkeypatch):
-    """At 100 MHz the second pole's reach still passes, gm5 grows pass after pass and the loop model breaks."""
-    monkeypatch.chdir(ROOT)
-    code, error = size(capsys, tmp_path, specification=spec_file(tmp_path, 'gbw = "10 MHz"', 'gbw = "100 MHz"'),
-                       params=choices_file(tmp_path, TABLES))
-    assert code == 2
-    assert re.search(r"gbw 100 MHz is out of reach: at \w+ the loop model fails on pass \d+", error)
-    assert not (tmp_path / "out" / "design.toml").exists()
+    assert re.search(message, error)

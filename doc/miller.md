@@ -192,7 +192,7 @@ A clean clone at commit 261f380 (the design of attempt 2) was run step by step p
 | tests | `make test` | 562 |
 | total | | 1322 |
 
-That is 22 minutes against the plan's 60 minutes on two cores. `.ci/run` itself, on a clean clone with the shared folder beside it and an empty HOME, took the wall time named in the closing note of the issue with every core of this machine.
+That is 22 minutes against the plan's 60 minutes on two cores. `.ci/run` itself, on a clean clone at commit dfc09f0 with the shared folder beside it and an empty HOME, took 805 s with every core of this machine (nproc 8): pytest 447 s (652 passed, 11 xfailed), and the fault run 125 s of the sign-off run.
 
 ## Earlier points
 
