@@ -2,8 +2,11 @@ VENV ?= .venv
 BUGSIZER = $(VENV)/bin/bugsizer
 BUILD = build/miller
 HAND_POINT = tests/cases/miller-hand.toml
+SQUARE = build/square
+SQUARE_PARAMS = tests/cases/sg13g2_square_law.toml
 
-.PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean
+.PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean \
+	square-params square-point verify invgain-plot
 
 all: signoff
 
@@ -53,9 +56,25 @@ crossings: netlist layout
 	-signoff run signoff/crossings.toml --only spec
 	$(VENV)/bin/python doc/crossings.py table build/signoff/crossings/spec/values.csv
 
-# the walk's tests read the tables
-test: $(TABLES)
+# The walk's tests read the tables, and the square-law fit reads the walk's design point
+test: netlist
 	$(VENV)/bin/pytest -q
+
+# SQUARE-LAW POINT
+# Process parameters fitted from the tables at the walk's bias, and the lecture's walk with them
+square-params: netlist
+	$(VENV)/bin/python doc/fit_square_law.py $(BUILD)/design.toml build/tables > $(SQUARE_PARAMS)
+
+square-point: $(BUGSIZER)
+	$(BUGSIZER) size miller --spec specs/miller.toml --model square-law --params $(SQUARE_PARAMS) --out $(SQUARE)
+
+# Predictions against simulation, outside CI; both at schematic level
+verify: netlist square-point
+	$(BUGSIZER) verify $(BUILD) --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
+	$(BUGSIZER) verify $(SQUARE) --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
+
+invgain-plot: netlist
+	$(VENV)/bin/python doc/plot_invgain.py $(BUILD)/miller.spice doc/miller_invgain.png
 
 # COMMITTED VIEWS
 cells: netlist

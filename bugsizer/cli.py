@@ -53,6 +53,7 @@ def _characterise(args):
             print(f"wrote {path}")
 
 
+EXTRACTED = "build/signoff/miller/netlists/miller.spice"
 PARAMS = {"gmid": "specs/miller-gmid.toml"}  # the choices a model reads when --params is not given
 
 
@@ -106,10 +107,34 @@ def _prelayout(args):
     return 0
 
 
+def _verify(args):
+    from . import verify
+    corners = args.corners
+    report = verify.verify(args.folder, corners, samples=args.mc, seed=args.seed, workers=args.workers,
+                           extracted=args.extracted)
+    for corner in corners:
+        print()
+        print(verify.table(report, corner))
+    if args.mc:
+        print()
+        print(verify.offset_table(report))
+    print()
+    print(f"wrote {verify.write(report, args.folder)}")
+    for path in verify.plot(report, args.folder):
+        print(f"wrote {path}")
+    if report["failures"]:
+        print(f"verify FAILED: {len(report['failures'])} runs failed", file=sys.stderr)
+        for failure in report["failures"]:
+            print(f"  {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _errors():
     """Errors that carry a message for the user rather than a trace."""
-    from . import bench, characterise, hypotheses, kit, loop, mismatch, models, ngspice, prelayout, spec, tables
-    return (design.DesignError, kit.KitError, ngspice.NgspiceError, bench.BenchError, loop.LoopError,
+    from . import (bench, characterise, hypotheses, kit, loop, mismatch, models, ngspice, prelayout, spec, tables,
+                   verify)
+    return (design.DesignError, verify.VerifyError, kit.KitError, ngspice.NgspiceError, bench.BenchError, loop.LoopError,
             hypotheses.RuleError,
             characterise.CharacteriseError, tables.TableError, mismatch.MismatchError,
             spec.SpecError, models.ModelError, prelayout.CheckError, files.LimitsError)
@@ -160,6 +185,18 @@ def main(argv=None):
     command.add_argument("--out", default="build/prelayout", help="run folder (default build/prelayout)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     command.set_defaults(run=_prelayout)
+
+    command = commands.add_parser("verify", help="simulate a design point beside the walk's predictions")
+    command.add_argument("folder", help="build folder holding design.toml, such as build/miller")
+    command.add_argument("--corners", type=_list, default=["tt", "ss", "ff"],
+                         help="locked corners, such as tt,ss,ff (default)")
+    command.add_argument("--mc", type=int, default=0, help="mismatch samples of the offset at tt (default 0)")
+    command.add_argument("--seed", type=int, default=11, help="seed of the first mismatch sample (default 11)")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
+    command.add_argument("--extracted", default=str(EXTRACTED),
+                         help="extracted netlist used for the benches when newer than the design point "
+                              "(default %(default)s; '' for none)")
+    command.set_defaults(run=_verify)
 
     args = parser.parse_args(argv)
     try:

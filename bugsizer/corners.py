@@ -3,7 +3,7 @@ import math
 from . import hypotheses, loop
 from .design import draw
 from .spec import SpecError
-from .walk import SETTLED, Carry, Hypothesis
+from .walk import NOISE_HZ, SETTLED, Carry, Hypothesis
 
 LOADS = (1e-12, 10e-12)  # F, CL of the phase margin row
 ROLES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8")
@@ -44,6 +44,14 @@ def second_pole_reach(gm5, gate5, drain, cc, cload):
     """
     peak = gate5 * cload + cc * (gate5 + drain) + 2 * math.sqrt(gate5 * drain * cc * cload)
     return gm5 * cc / (2 * math.pi * peak)
+
+
+def input_noise(found, frequency):
+    """Input-referred noise density (V/rtHz) of the pair and the mirror at a frequency, from the tables."""
+    gm1 = found["M1"].gm
+    drain = sum(found[role].point.sid * found[role].width for role in ("M1", "M3"))
+    flicker = sum(found[role].point.sfl * found[role].width for role in ("M1", "M3")) / frequency
+    return math.sqrt(2 * (drain + flicker)) / gm1
 
 
 def offset_sigma(model, devices, found):
@@ -120,7 +128,8 @@ def analyse(walk, spec, model, settings, carry):
             "gbw_1p_mhz": results[LOADS[0]].gbw_hz / 1e6, "dc_gain_db": heavy.dc_gain_db,
             "second_pole_mhz": heavy.second_pole_hz / 1e6, "zero_mhz": heavy.zero_hz / 1e6,
             "mirror_pole_mhz": heavy.mirror_pole_hz / 1e6, "rc_ohm": rc, "cc_pf": cc * 1e12,
-            "idd_ua": walk.values["IDD"] * 1e6,
+            "idd_ua": walk.values["IDD"] * 1e6, "sr_vus": walk.values["I0"] / cc / 1e6,
+            "vn_1mhz_nv": input_noise(found, NOISE_HZ) * 1e9,
         }
 
     # ZERO, EVERY CORNER AND THE RULE

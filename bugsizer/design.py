@@ -295,6 +295,7 @@ def from_walk(walk, command, model, inputs=None):
         lines.append(f"{symbol}_ms = {_value(walk.values[symbol] * 1e3)}")
     lines.append(f"rc_ohm = {_value(walk.values['RC'])}")
     lines.append(f"c1_pf = {_value(walk.values['C1'] * 1e12)}")
+    lines += [f"{name} = {_value(float(value))}" for name, value in walk.own.items()]
     lines.append("")
     for corner, values in walk.predictions.items():
         lines.append(f"[prediction.{corner}]")

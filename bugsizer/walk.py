@@ -46,6 +46,7 @@ class Walk:
     devices: dict = field(default_factory=dict)   # role: (width, length) in m
     values: dict = field(default_factory=dict)
     predictions: dict = field(default_factory=dict)   # corner: name: value
+    own: dict = field(default_factory=dict)   # the walk's textbook figures, for a model without corners
     passes: int = 1
 
     def step(self, symbol, name, value, unit, scale, slide):
@@ -54,6 +55,7 @@ class Walk:
         return value
 
 
+NOISE_HZ = 1e6  # frequency of the input noise figure
 PASSES = 20  # the walk's passes at most; C1, C2, the crossover and the lengths settle in under ten
 SETTLED = 1e-3
 
@@ -265,6 +267,21 @@ def _pass(spec, model, found, carry):
     walk.step("kF", "flicker coefficient", flicker, "V2", 1, "12")
     walk.step("fk", "flicker corner", flicker / thermal, "kHz", 1e3, "12")
     walk.step("SR", "slew rate I0/CC", current0 / cc, "V/us", 1e6, "12")
+
+    # TEXTBOOK FIGURES
+    # The zero's sign follows loop.Figures: positive in the right half-plane.
+    second = gm5 / (2 * math.pi * load)
+    offset = 1 / gm5 - walk.values["RC"]
+    zero = math.inf if abs(offset) * gm5 < 1e-9 else 1 / (2 * math.pi * cc * offset)
+    walk.own = {
+        "gbw_mhz": gbw / 1e6, "second_pole_mhz": second / 1e6,
+        "pm_deg": 90 - math.degrees(math.atan(gbw / second)) - math.degrees(math.atan(gbw / zero)),
+        "sr_vus": current0 / cc / 1e6, "vn_1mhz_nv": math.sqrt(thermal + flicker / NOISE_HZ) * 1e9,
+        "idd_ua": walk.values["IDD"] * 1e6,
+        "offset_sigma_mv": math.hypot(math.sqrt(pair / area1 + mirror / area3), model.draws) * 1e3,
+    }
+    if math.isfinite(zero):
+        walk.own["zero_mhz"] = zero / 1e6
     return walk
 
 
