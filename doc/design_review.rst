@@ -21,7 +21,7 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - The supply_current and phase_margin rows of ``signoff run signoff/miller.toml`` at every locked corner after extraction (at most 443.1 uA, at least 65.38 deg in ``.ci/run`` at commit 13a7504), and ``tests/test_hand_point.py::test_vgs5_follows_vgs3`` at every corner on the hand point (M5 at 0.8 um, M3 at 2 um). ``tests/test_gmid_walk.py::test_vgs5_follows_vgs3`` holds the gm/ID walk's point to 20 mV at every corner (at most 15.7 mV, at ss and ss_bcs).
    * - R4
      - stability judged by the phase margin of a loop model with the mirror doublet
-     - The phase_margin row of ``signoff run signoff/miller.toml`` judges stability by the loop bench's phase margin, mirror doublet included, at every corner with CL 1 pF and 10 pF. The gm/ID walk's loop model (bugsizer/loop.py) has the mirror doublet, RC, CC and Cgd5; ``tests/test_loop.py`` holds it against a linear SPICE circuit of the same elements in the loop bench, and ``tests/test_gmid_walk.py::test_loop_phase_margin_against_the_bench`` against the walk's own core at tt, ss and ff (within 2 deg except ff with CL 1 pF, 2.11 deg, an xfail listed in tests/misses.md). The comparison in verify is not built yet.
+     - The phase_margin row of ``signoff run signoff/miller.toml`` judges stability by the loop bench's phase margin, mirror doublet included, at every corner with CL 1 pF and 10 pF. The gm/ID walk's loop model (bugsizer/loop.py) has the mirror doublet, RC, CC and Cgd5; ``tests/test_loop.py`` holds it against a linear SPICE circuit of the same elements in the loop bench, and ``tests/test_gmid_walk.py::test_loop_phase_margin_against_the_bench`` against the walk's own core at tt, ss and ff (within 2 deg except ff with CL 1 pF, 2.11 deg, an xfail listed in tests/misses.md). ``bugsizer verify`` sets the loop model's GBW and phase margin beside the loop bench at tt, ss and ff with both loads, and its second pole and zero beside a fit to the simulated response (doc/verify.md, ``make verify``, outside CI); ``tests/test_verify.py`` holds the fit to the exact roots of the small-signal core.
    * - R5
      - tables keyed by section, temperature and supply; VSB swept; wrong temperature refused
      - ``tests/test_tables.py::test_table_at_another_temperature_is_refused`` and ``test_table_at_another_supply_is_refused`` (a table asked for at another temperature or supply is refused), ``tests/test_characterise.py::test_section_at_two_conditions`` (mos_ff at -40 C and 3.3 V and at 125 C and 3.0 V gives two tables, and each corner finds its own), ``tests/test_tables.py::test_table_by_corner_name`` and ``test_corners_with_the_same_conditions_share_a_table`` (the lookup by corner name), ``tests/test_characterise.py::test_table_name_and_metadata`` (tables named and stamped by device, section, temperature and supply), ``tests/test_characterise.py::test_bad_input_writes_nothing`` (the corner nokit), ``tests/test_tables.py::test_garbled_file`` and ``test_missing_file``, and ``tests/test_tables.py::test_bias_just_outside_the_grid`` (VSB swept from 0 to 1.2 V, and a VSB off the grid refused). ``tests/test_gmid_walk.py::test_saturation_at_ss_against_the_follower`` holds the gm/ID walk's saturation figures at ss, 3.0 V and inputs of 1.5 V and 1.65 V, with the pair's real VSB, against the follower's operating point (every device within 30 mV, the VSB within 30 mV), and tests/test_corners.py has a case just past the 100 mV headroom.

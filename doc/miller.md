@@ -89,6 +89,11 @@ The benches are plain ngspice decks in benches/. Each has a title line, instanti
 | loop | unity-gain follower broken between OUT and INN by the loop-gain probe of Tian (a series voltage source and a shunt current source, two AC runs) | gbw_mhz (unity crossing of the loop gain), pm_deg, loop_gain_db |
 | openloop | RF 1 GOhm from OUT to INN and CF 1 F to ground close the loop at DC only (Opamp Design Process, slide 13) | gain_db at 1 Hz, unity_mhz and open_pm_deg of the open-loop gain |
 | supply | follower with INP at VDD/2 and CL 10 pF, then VDD and the reference ramped from 0 in 5 us | idd_ua at the operating point, startup_us (last rising crossing of 99% of the final output), out_error_mv and bias_error_mv (settled values at 60 us against the operating point) |
+| invgain | INP held at VDD/2, RF 1 GOhm from OUT to INN, and the AC source onto INN through CF 1 F (Opamp Design Process, slide 14) | gain_db and gain_1khz_db of -v(OUT)/v(INN) |
+| slew | follower with CL, INP stepped from VDD/2 - 0.5 V to VDD/2 + 0.3 V and back | sr_rise_vus and sr_fall_vus between 20% and 80% of the settled step, sr_vus the smaller |
+| noise | the open-loop arrangement with CL 10 pF, one noise point | vn_1mhz_nv, the input-referred density at 1 MHz |
+| psrr | follower with CL 10 pF and AC ripple on VDD | vdd_10khz_db, -20 log10 of v(OUT)/v(VDD) at 10 kHz |
+| cmrr | follower with CL 10 pF and equal AC sources in series with INP and INN | cm_10khz_db, -20 log10 of v(OUT)/vcm at 10 kHz |
 
 The two AC runs of the loop bench give Tv = -v(OUT)/v(INN) under voltage injection and Ti = iy/(1 - iy) under current injection, where iy is the part of the injected current that flows on towards OUT. They are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), multiplied out because Ti is infinite when INN draws no current. Both benches judge the last falling 0 dB crossing, because a resonance past the first crossing can lift the loop over 0 dB again. Both read the phase at 1 Hz first, where a negative-feedback loop lies near 0 deg (-0.04 to -0.07 deg on the core), and print no figure past 90 deg, only an error line, so a loop with swapped inputs fails instead of reading 234 deg of margin.
 
@@ -102,6 +107,19 @@ tests/test_benches.py holds the benches to hand calculations on linear models wi
 | two_pole_amp.spice with its inputs swapped | the sense guard | the run fails and prints no figure |
 
 A loop with no unity crossing fails the run. On the core at tt, the phase margin of the open-loop bench is held within 3 deg of the loop bench, and the supply current within 3% of the sum of IBIAS, I0 and I5.
+
+In a follower, v(OUT)/v(VDD) is the supply gain over 1 + A, and v(OUT)/vcm with both sources is the common-mode gain over 1 + A, so the psrr and cmrr benches read the rejection referred to the input directly. Both first check that the follower's own gain is within 0.1 dB of unity at 10 kHz and print nothing otherwise, because a dead amplifier passes no ripple and would read as a high rejection. The slew bench prints nothing unless OUT settles within 1% of the 0.8 V step. The step stays 0.17 V clear of the pair's upper input limit at ss, which the tail source M7 sets. tests/test_stretch_benches.py holds the new benches to hand values:
+
+| bench | against | held |
+|---|---|---|
+| psrr, cmrr | tests/cases/linear_amp.spice, with a known supply transconductance and a known mismatch of its two input transconductances, each also doubled | within 0.05 dB of 20 log10(gm1/gsup) and 20 log10(1/delta), 6 dB lower when doubled |
+| noise | the same model with 10 kOhm in series with its input | within 1% of sqrt(4kTR) |
+| noise | the hand core at tt, against 2(4kT gamma/gm1)(1 + gm3/gm1) with gm from its operating point and gamma 0.8 | within 15% (6.42 against 6.69 nV/rtHz) |
+| slew | the hand core at tt, CL 10 pF | within 20% of I0/CC (13.0 V/us) |
+| slew | the hand core at tt, CL 20 pF, where the edges differ | falling within 10% of I0/CC, rising within 10% of (I5 - I0)/CL |
+| invgain | the linear model, and the hand core against the open-loop bench | within 0.01 dB of the hand gains; within 0.5 dB at 1 kHz and 0.01 dB at 1 Hz on the core |
+
+The slew rate of the falling edge is I0/CC, because M5 can sink far more than the tail current. On the rising edge M5 is off, and M6 must charge CL while the mirror still pulls I0 through CC, so that edge is held to (I5 - I0)/CL as well. At CL 10 pF both limits exceed I0/CC on this block.
 
 ## Results after extraction
 
@@ -121,7 +139,19 @@ Every row of the four is met at every corner. The binding figures and where thei
 - Phase margin, 66.16 deg at sf_hot with 10 pF (6.2 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest. pre_layout=0 hides 1.0 deg of it.
 - DC gain, 81.22 dB at ff_hot (15.2 dB over), and the supply current, 453.5 uA at sf_hot (46.5 uA under, of which the trim DAC needs about 5 uA).
 
-The offset rows wait for the trim DAC, and the stretch rows have no benches yet.
+The offset rows wait for the trim DAC.
+
+The stretch rows gate nothing. After extraction they read as follows, from the run named below.
+
+| row | limit | tt | ss | ff | ss_bcs | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|---|
+| slew_rate (V/us), CL 10 pF | at least 5 | 11.45 | 10.45 | 12.57 | 12.37 | 12.40 | 12.41 |
+| noise_1mhz (nV/rtHz) | at most 10 | 6.67 | 8.69 | 5.35 | 8.66 | 8.38 | 8.39 |
+| psrr_10khz (dB) | at least 60 | 120.7 | 98.4 | 97.3 | 98.4 | 101.9 | 98.1 |
+| cmrr_10khz (dB) | at least 70 | 103.2 | 101.2 | 93.6 | 101.2 | 111.5 | 102.3 |
+| dc_gain_inverting (dB), CL 10 pF | at least 66 | 82.13 | 81.77 | 82.13 | 81.77 | 81.22 | 81.64 |
+
+All five are met at every corner. The noise at the hot corners is the closest, 13% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from `make signoff` on the sources of commit b63b1f0, whose four binding rows read exactly as in the table above.
 
 ![loop gain at tt](miller_loop_tt.png)
 
@@ -146,6 +176,8 @@ The walk's predictions (build/miller/design.toml) beside the extracted figures a
 
 Each cell reads predicted / extracted / error. The loop model is optimistic by about 3% in GBW and 1 to 2 deg in phase margin everywhere. At schematic level the same point reads 3.2% to 3.4% high in GBW against the loop bench, of which gm1 is 1.3% to 1.6% (tests/test_gmid_walk.py, listed in tests/misses.md), so the extraction itself moves the GBW by under 0.5%. The supply current is predicted as IB + I0 + I5 and misses only the mirrors' channel-length modulation.
 
+doc/verify.md sets these and the rest of the walk's predictions (gm1, gm5, the second pole, the zero, the slew rate, the noise and the offset) beside schematic-level simulation with `bugsizer verify`, and beside those of a square-law walk.
+
 ### pre_layout check
 
 The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's HV models that shortens the overlap length (lov, by 10 nm on the NMOS and 24 nm on the PMOS) and, on the PMOS, the charge length (dlq, by 100 nm), because the extraction is expected to add the gate-to-contact capacitance. The design review found that Magic adds little of it back, so the figures after extraction read high (design review R10). `make signoff` therefore runs our own check after `signoff run`: `bugsizer prelayout` reads the netlist that the pex check wrote, sets pre_layout=1 on every MOS instance (224 of them on this block, a count the check prints and refuses to find zero), runs the loop bench at every locked corner with CL 1 pF and 10 pF, and holds the gbw and phase_margin rows to the specification's limits. It fails CI when a figure misses and when the netlist is missing. The 'tool:' row check:pre-layout in signoff/pending records why it stands in.
@@ -163,6 +195,14 @@ The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's H
 
 With the flag restored the worst figures are 65.16 deg at sf_hot and 10.97 MHz at ss, 5.2 deg and 9.7% over the limits. The design target of issue 8 (11 MHz) is missed there by 0.3%, and met after extraction with the flag as Magic leaves it.
 
+## Gain from the inverting input
+
+![gain from each input](miller_invgain.png)
+
+The picture was drawn by `.venv/bin/python doc/plot_invgain.py build/miller/miller.spice doc/miller_invgain.png` (`make invgain-plot`) on the sources of commit b63b1f0. It runs the openloop and invgain benches on the schematic at tt with CL 10 pF and draws the gain from INN times -1 beside the gain from INP, as Opamp Design Process, slide 15 does.
+
+The two gains agree within 1e-4 dB at 1 Hz and 1 kHz (82.164 and 80.041 dB), within 0.02 dB and 0.4 deg at the 15.3 MHz unity crossing, and within 0.11 dB and 1.4 deg at 100 MHz. Above that the gain from INN falls away, 0.8 dB lower at 300 MHz, 3.1 dB at 500 MHz and 8.3 dB at 1 GHz. On this block the mirror lies on the inverting side, because INN drives M1, whose current reaches N2 through M3 and M4, while INP reaches N2 directly through M2. As long as the tail follows the input with half its swing, both gains carry the same mirror pole and zero. The tail node's capacitance against 2 gm1 puts a pole near 1 GHz, and past it the signal from INN goes mostly through the mirror pole. In a scratch run with the tail held at AC ground by 1 uF (a copy of the netlist, not kept), the difference became the mirror's own response, -45 deg at 84 MHz against the walk's 90 MHz. Either gain can therefore serve for the stability analysis up to several times the GBW, and the loop bench, whose feedback enters at INN, is the one that `signoff` judges.
+
 ## gm5_factor fault
 
 tests/faults/gm5_factor.patch drops the factor of the walk's gm5 rule, so the walk sizes gm5 for a second pole at the GBW instead of 2.5 times it. The `[[fault]]` entry in signoff/miller.toml applies it to a copy, rebuilds the design point, netlist and layout there with `make design netlist layout`, and must fail spec:phase_margin. The faulted walk prints FAILED on the compensation rule at every corner and on the phase margin at the three hot corners with bcs passives, and it does not settle in 20 passes. It still writes its design point (design review R2), with gm5 0.93 mS at ss against 2.55 mS. `signoff run signoff/miller.toml --only faults` on the sources of commit 343428a found the faulted block at 47.53 deg at ss_bcs with CL 10 pF after extraction, 12.5 deg under the limit, so the fault is caught (faults PASS). On the point of attempt 2 (commit 261f380) it read 46.59 deg there. tests/test_sized_block.py applies the same patch to a copy of the package and checks that the copy's walk prints FAILED on the compensation rule at all six corners.
@@ -175,7 +215,7 @@ doc/crossings.md holds the first pass of the corner-crossing study, on the hand 
 
 ## Sign-off status
 
-CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core and both central cells, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, and the gm5_factor fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF OPEN, because offset_sigma and residual_offset have no benches until the trim DAC exists.
+CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core and both central cells, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, the stretch rows are met there too, and the gm5_factor fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF OPEN, because offset_sigma and residual_offset have no benches until the trim DAC exists.
 
 ### CI time
 

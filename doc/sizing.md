@@ -91,7 +91,7 @@ The walk writes build/miller/design.toml, the interface read by the netlist writ
 - M6, M7 and M8 are built from one unit, a split of M8 chosen so that M6 and M7 are whole multiples of it within 2%.
 - CC is made of square cmim units of at most 5 pF (1.5 fF/um2 and 40 aF/um of edge), and RC is one straight rppd 4 um wide (260 ohm per square and the heads).
 
-The design point also records the walk's predictions and every hypothesis with its found value, limit, margin and status.
+The design point also records the walk's predictions and every hypothesis with its found value, limit, margin and status. Under [prediction.walk] it keeps the walk's own textbook figures (GBW gm1/(2 pi CC), second pole gm5/(2 pi CL), the phase margin and zero they give, I0/CC, the input noise at 1 MHz, the supply current and the offset sigma), which are all a model without corners predicts. A model with corners adds the loop model's figures at each corner, with I0/CC at the corner's CC and the input noise at 1 MHz from the tables' drain noise of M1 to M4 at the corner's bias. `bugsizer verify` compares either set with simulation (doc/verify.md).
 
 ## The gm/ID walk on SG13G2
 

@@ -1,0 +1,82 @@
+# Predictions against simulation
+
+`bugsizer verify` simulates a design point and sets every prediction of its walk beside the simulated value. It is a design tool. It signs nothing off, and CI does not gate on its errors, but a run that fails makes it exit with status 1 and prints FAILED in place of the value.
+
+| quantity | simulated by | predicted by the gm/ID walk | predicted by the square-law walk |
+|---|---|---|---|
+| gm1, gm5 | follower operating point on the schematic, the units' gm summed | tables at the corner's bias | gm from the GBW and the second-pole rule |
+| GBW, phase margin, CL 1 pF and 10 pF | loop bench | loop model at the corner | gm1/(2 pi CC), 90 deg less the second pole's lag (CL 10 pF only) |
+| DC gain | open-loop bench | loop model | none |
+| second pole, zero | rational fit to the transimpedance from N2 to OUT | closed forms of the loop model | gm5/(2 pi CL), no zero with RC = 1/gm5 |
+| supply current | supply bench | IB + I0 + I5 | IB + I0 + I5 |
+| slew rate, CL 10 pF | slew bench, the smaller edge | I0/CC with CC at the corner | I0/CC |
+| input noise at 1 MHz | noise bench | drain noise of M1 to M4 from the tables, thermal and flicker | 8kT/3 gm and the flicker coefficient |
+| offset sigma | mismatch samples at tt, follower operating point | area and draw terms of the fitted mismatch | the designed sigma |
+
+The square-law walk has no corners, so its one set of predictions stands against every corner. Errors are simulated minus predicted: a difference for degrees and decibels, a ratio otherwise.
+
+The second pole and the zero can't be read off the loop gain, because the mirror doublet near 90 MHz and the RC pole trade places with them in any fit of it. verify therefore injects an AC current into N2 with the loop closed at DC only and fits the transimpedance to OUT with three poles and two zeros, which is the exact order of the nodes N2, NZ and OUT. The zeros are where gm5 equals the admittance of CC with RC beside Cgd5, one in each half-plane, and the nearer is the compensation zero. The fit spans 1 Hz to 1 GHz and must match within 1 dB and 5 deg, or the quantity fails. On the real core it matches within 0.14 dB and 0.65 deg, and on the square-law point within 2.7 deg. tests/test_verify.py holds the fit to the exact roots of the nodal matrix of tests/cases/small_signal_miller.spice within 1%.
+
+## The two design points
+
+Both points are sized from specs/miller.toml and verified at schematic level by `make verify`, which runs
+
+    bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
+    bugsizer verify build/square --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
+
+on the sources of commit b63b1f0. build/miller is the gm/ID walk's point, the block that is signed off. build/square is the lecture's square-law walk (Opamp Design Process, slides 2 to 11) with SG13G2 parameters fitted from our tables at the gm/ID walk's bias by `make square-params`: mu Cox and VT from a line of the square root of ID against VGS over 0.3 V above the bias (91.1 uA/V2 and 0.587 V for the NMOS at 2 um, 24.6 uA/V2 and -0.863 V for the PMOS at 0.6 um), the matching and flicker coefficients from the fitted mismatch and the tables, and the overdrives 2/(gm/ID) of the gm/ID walk's choices (tests/cases/sg13g2_square_law.toml). The square-law point takes 275.7 uA against 452.3 uA, because it sizes for exactly 10 MHz at one typical corner where the gm/ID walk sizes for 11.5 MHz at ss.
+
+Each cell reads predicted / simulated / error.
+
+| quantity | tt, gm/ID walk | tt, square law | ss, gm/ID walk | ss, square law |
+|---|---|---|---|---|
+| gm1 (mS) | 1.057 / 1.042 / -1.4% | 0.6283 / 0.5467 / -13.0% | 0.8503 / 0.8373 / -1.5% | 0.6283 / 0.4441 / -29.3% |
+| gm5 (mS) | 3.170 / 3.188 / +0.6% | 1.885 / 1.687 / -10.5% | 2.554 / 2.566 / +0.5% | 1.885 / 1.369 / -27.4% |
+| GBW, CL 10 pF (MHz) | 15.69 / 15.20 / -3.1% | 10.00 / 7.913 / -20.9% | 11.50 / 11.13 / -3.2% | 10.00 / 5.903 / -41.0% |
+| GBW, CL 1 pF (MHz) | 16.53 / 16.00 / -3.2% | none / 8.368 | 12.01 / 11.62 / -3.3% | none / 6.191 |
+| phase margin, CL 10 pF (deg) | 76.43 / 75.72 / -0.71 | 71.57 / 64.58 / -6.98 | 76.01 / 75.49 / -0.53 | 71.57 / 65.36 / -6.20 |
+| phase margin, CL 1 pF (deg) | 92.69 / 90.92 / -1.77 | none / 80.03 | 90.70 / 89.24 / -1.46 | none / 79.45 |
+| DC gain (dB) | 82.11 / 82.16 / +0.05 | none / 90.18 | 81.75 / 81.81 / +0.06 | none / 89.52 |
+| second pole (MHz) | 44.42 / 46.43 / +4.5% | 30.00 / 23.68 / -21.1% | 35.98 / 38.34 / +6.6% | 30.00 / 19.22 / -35.9% |
+| zero (MHz, negative in the left half-plane) | -81.28 / -71.46 / -12.1% | none / +95.14 | -80.94 / -71.92 / -11.1% | none / +62.83 |
+| supply current (uA) | 451.9 / 452.3 / +0.1% | 272.8 / 275.7 / +1.1% | 451.9 / 451.7 / -0.0% | 272.8 / 275.6 / +1.0% |
+| slew rate, CL 10 pF (V/us) | 13.21 / 11.24 / -14.9% | 7.854 / 6.938 / -11.7% | 12.01 / 10.30 / -14.2% | 7.854 / 6.388 / -18.7% |
+| input noise at 1 MHz (nV/rtHz) | 6.997 / 6.652 / -4.9% | 8.752 / 9.546 / +9.1% | 9.004 / 8.676 / -3.6% | 8.752 / 12.43 / +42.0% |
+
+| quantity | ff, gm/ID walk | ff, square law |
+|---|---|---|
+| gm1 (mS) | 1.246 / 1.229 / -1.4% | 0.6283 / 0.6388 / +1.7% |
+| gm5 (mS) | 3.646 / 3.669 / +0.6% | 1.885 / 1.927 / +2.2% |
+| GBW, CL 10 pF (MHz) | 20.26 / 19.65 / -3.0% | 10.00 / 10.10 / +1.0% |
+| phase margin, CL 10 pF (deg) | 74.19 / 73.29 / -0.90 | 71.57 / 61.76 / -9.81 |
+| phase margin, CL 1 pF (deg) | 92.41 / 90.28 / -2.13 | none / 78.99 |
+| second pole (MHz) | 50.68 / 53.32 / +5.2% | 30.00 / 26.57 / -11.4% |
+| zero (MHz) | -95.84 / -84.08 / -12.3% | none / +115.8 |
+| slew rate, CL 10 pF (V/us) | 14.68 / 12.29 / -16.3% | 7.854 / 7.543 / -4.0% |
+| input noise at 1 MHz (nV/rtHz) | 5.661 / 5.336 / -5.8% | 8.752 / 7.674 / -12.3% |
+
+The offset over 40 mismatch samples at tt (seeds 11 to 50):
+
+| design point | predicted sigma (mV) | simulated sigma (mV) | error | mean (mV) |
+|---|---|---|---|---|
+| gm/ID walk | 0.7306 | 0.5958 | -18.4% | -0.056 |
+| square law | 1.0 | 1.257 | +25.7% | -0.380 |
+
+A sigma of 40 samples scatters by about 11%, and the gm/ID walk's prediction lies within 4% of 200 samples with other seeds (tests/test_gmid_walk.py), so the -18% here is mostly the draw.
+
+## What the square law gets wrong on this kit
+
+- The pair runs at gm/ID 16 in moderate inversion, where the square law's gm = 2 ID/Vov overstates gm1 by 13% at tt. The simulated pair reaches gm/ID 13.7 at that current.
+- The square law has no corners. At ss (125 C, 3.0 V) mobility falls and gm1 and gm5 are 29% and 27% under the prediction, so the GBW is 41% short of the specification's 10 MHz, a failed row that the walk can't see. The gm/ID walk sizes at the slowest corner and is within 1.5% on both gm at every corner.
+- The second pole rule of slide 5 places it at 3 GBW with CL alone. The simulated second pole is 21% to 36% lower, because gm5 is low and C2 and C1 load it. The phase margin comes out 6 to 10 deg under the textbook 71.6 deg, still over 60 deg on this point.
+- RC = 1/gm5 from the predicted gm5 is smaller than 1/gm5 of the real device, so the zero lands in the right half-plane (+63 to +116 MHz) where the walk put it at infinity. The gm/ID walk sizes RC from the largest 1/gm5 over the corners and keeps the zero in the left half-plane.
+- The square law has no output conductance, so it predicts no DC gain at all. The gm/ID walk's is within 0.06 dB.
+- The input noise is 9% over the prediction at tt and 42% at ss. The thermal term goes as the temperature over gm1, and at ss the walk sees neither the 125 C nor the 29% loss of gm1, which together account for a factor of about 1.37 in density.
+- The offset's area terms take the fitted coefficients, but the square law has no width and length draws, so it predicts 1.0 mV and 1.26 mV is simulated.
+
+## What the gm/ID walk still gets wrong
+
+- GBW 3% high at every corner. gm1 is 1.4% high, and the rest lies in the loop model's capacitances (tests/misses.md).
+- The phase margin 0.5 to 2.1 deg high, most at ff with CL 1 pF.
+- The second pole 5% to 7% low and the zero 11% to 12% too far out. The closed forms leave Cgd5 and the RC pole out. On the small-signal core of tests/test_verify.py the textbook second pole is 8% under the exact root, the same sense.
+- The slew rate 14% to 16% high. The falling edge reads 13.6 V/us at tt, near I0/CC (13.2 V/us), and the rising edge 11.2 V/us. While OUT rises, the bias line moves with it through the overlap capacitance of M6, and M7 loses about 10 uA of I0 (tests/test_stretch_benches.py). The rest of the shortfall is not explained yet. The stretch row slew_rate is met with twice its limit all the same.
