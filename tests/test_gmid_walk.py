@@ -324,3 +324,28 @@ def test_design_point_is_drawn(walked):
     assert {path.name for path in paths} >= {"miller.gds", "miller_pair.gds", "miller_mirror.gds"}
     assert walked.point.mos("M1").fingers <= 24
     assert all(row["status"] == "holds" for row in walked.hypotheses)
+
+
+# SLEW RATE AND NOISE AGAINST THEIR BENCHES
+def test_noise_against_the_noise_bench(walked, tmp_path):
+    """The tables' drain noise of M1 to M4 referred to the input, within 10% of the noise bench at tt."""
+    predicted = walked.point.predictions["tt"]["vn_1mhz_nv"]
+    log = ngspice.run(bench.deck(ROOT / "benches" / "noise.sp", walked.folder / "miller.spice", "tt"), tmp_path,
+                      name="noise")
+    simulated = printed(log, ["vn_1mhz_nv"])["vn_1mhz_nv"]
+    print(f"tt: noise at 1 MHz predicted {predicted:.3f}, simulated {simulated:.3f} nV/rtHz, "
+          f"error {simulated / predicted - 1:+.1%}")
+    assert simulated == pytest.approx(predicted, rel=0.10)
+
+
+def test_slew_rate_against_the_slew_bench(walked, tmp_path):
+    """I0/CC at the corner's CC against the smaller edge of the slew bench at tt, CL 10 pF. The bench reads about
+    15% low on the rising edge (doc/verify.md); a bound of 25% still catches a factor of 2."""
+    predicted = walked.point.predictions["tt"]["sr_vus"]
+    log = ngspice.run(bench.deck(ROOT / "benches" / "slew.sp", walked.folder / "miller.spice", "tt", cload="10p"),
+                      tmp_path, name="slew")
+    values = printed(log, ["sr_vus", "sr_fall_vus"])
+    print(f"tt: slew rate predicted {predicted:.3f}, simulated {values['sr_vus']:.3f} V/us "
+          f"(falling edge {values['sr_fall_vus']:.3f}), error {values['sr_vus'] / predicted - 1:+.1%}")
+    assert values["sr_vus"] == pytest.approx(predicted, rel=0.25)
+    assert values["sr_fall_vus"] == pytest.approx(predicted, rel=0.10)

@@ -201,3 +201,42 @@ def test_failed_bench_and_sample_exit_non_zero(point_folder, tmp_path, monkeypat
     assert report["offset"]["ran"] == 2
     assert "| slew rate, CL 10 pF | V/us |" in captured.out and "FAILED" in captured.out
     assert report["corners"]["tt"]["rows"]["gbw_mhz"]["simulated"] > 5
+
+
+# WHICH NETLIST
+def test_extracted_netlist_newer_than_the_point_is_used(point_folder, tmp_path):
+    import os
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* extracted\n")
+    point_time = (point_folder / "design.toml").stat().st_mtime
+    os.utime(extracted, (point_time + 10, point_time + 10))
+    messages = []
+    _, schematic, used, kind = verify.netlists(point_folder, extracted, messages.append)
+    assert (kind, used) == ("extracted", extracted)
+    assert schematic == point_folder / "miller.spice" and schematic.is_file()
+    assert "extracted netlist" in messages[-1]
+
+
+def test_extracted_netlist_older_than_the_point_is_not_used(point_folder, tmp_path):
+    import os
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* extracted\n")
+    point_time = (point_folder / "design.toml").stat().st_mtime
+    os.utime(extracted, (point_time - 10, point_time - 10))
+    messages = []
+    _, schematic, used, kind = verify.netlists(point_folder, extracted, messages.append)
+    assert (kind, used) == ("schematic", schematic)
+    assert "older than" in messages[-1]
+
+
+def test_schematic_older_than_the_point_is_written_again(point_folder):
+    import os
+    messages = []
+    verify.netlists(point_folder, None, messages.append)
+    schematic = point_folder / "miller.spice"
+    point_time = (point_folder / "design.toml").stat().st_mtime
+    os.utime(schematic, (point_time - 10, point_time - 10))
+    messages.clear()
+    verify.netlists(point_folder, None, messages.append)
+    assert any(message.startswith("wrote") for message in messages)
+    assert schematic.stat().st_mtime >= point_time

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import replace
 
@@ -111,3 +112,30 @@ def test_garbled_choice(tmp_path):
     params["choices"]["second_pole_ratio"] = "three"
     with pytest.raises(models.ModelError, match="second_pole_ratio"):
         walk.size(spec.load(SPEC), models.build("square-law", params), params["choices"])
+
+
+def test_textbook_predictions_of_the_reference(capsys, tmp_path):
+    """The walk's own figures against slides 5 and 12: the second pole at 3 GBW leaves 90 - atan(1/3) deg, RC = 1/gm5
+    puts the zero at infinity, and at 1 MHz the flicker corner of 165 kHz adds 16.5% to the thermal density."""
+    run_size(capsys, tmp_path)
+    predicted = design.load(tmp_path / "out" / "design.toml").predictions["walk"]
+    assert predicted["gbw_mhz"] == pytest.approx(10.0, rel=1e-3)
+    assert predicted["second_pole_mhz"] == pytest.approx(30.0, rel=1e-3)
+    assert predicted["pm_deg"] == pytest.approx(71.57, abs=0.01)
+    assert "zero_mhz" not in predicted
+    assert predicted["sr_vus"] == pytest.approx(REFERENCE["SR"], rel=0.02)
+    assert predicted["vn_1mhz_nv"] == pytest.approx(6.7 * (1 + 0.165) ** 0.5, rel=0.02)
+    assert predicted["idd_ua"] == pytest.approx(REFERENCE["IDD"], rel=0.02)
+    assert predicted["offset_sigma_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("rc_margin, sign", [(1.5, -1), (0.5, 1)])
+def test_textbook_zero_sense(rc_margin, sign):
+    """RC over 1/gm5 puts the zero in the left half-plane (negative), RC under it in the right half-plane:
+    1 / (2 pi CC (1/gm5 - RC)) is gm5 / (2 pi CC (1 - rc_margin)), 30 MHz either way at the reference."""
+    params = models.load_params(LECTURE)
+    choices = dict(params["choices"], rc_rule="corners", rc_margin=rc_margin)
+    found = walk.size(spec.load(SPEC), models.build("square-law", params), choices)
+    gm5, cc = found.values["gm5"], found.values["CC"]
+    assert found.own["zero_mhz"] == pytest.approx(sign * gm5 / (2 * math.pi * cc * 0.5) / 1e6, rel=1e-6)
+    assert found.own["zero_mhz"] * sign > 0

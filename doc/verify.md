@@ -19,7 +19,7 @@ The second pole and the zero can't be read off the loop gain, because the mirror
 
 ## The two design points
 
-Both points are sized from specs/miller.toml and verified at schematic level by `make verify`, which runs
+Both points are sized from specs/miller.toml and simulated at schematic level by `make verify`, which runs
 
     bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
     bugsizer verify build/square --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
@@ -63,6 +63,8 @@ The offset over 40 mismatch samples at tt (seeds 11 to 50):
 | square law | 1.0 | 1.257 | +25.7% | -0.380 |
 
 A sigma of 40 samples scatters by about 11%, and the gm/ID walk's prediction lies within 4% of 200 samples with other seeds (tests/test_gmid_walk.py), so the -18% here is mostly the draw.
+
+After `make signoff`, the extracted netlist is newer than the design point, and `bugsizer verify build/miller --corners tt` (sources of commit b63b1f0) ran the benches on it. Its loop, open-loop, supply, slew and noise figures equal those that `signoff run` reported at tt to the printed digits (15.24 MHz, 75.03 deg, 82.13 dB, 452.8 uA, 11.45 V/us, 6.665 nV/rtHz), so verify's bench path and the sign-off agree. The extraction moves the second pole to 44.23 MHz (-0.4% against the prediction) and the zero to -69.6 MHz.
 
 ## What the square law gets wrong on this kit
 
