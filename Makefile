@@ -78,12 +78,13 @@ invgain-plot: netlist
 
 # COMMITTED VIEWS
 cells: netlist
-	cp $(BUILD)/miller.spice $(BUILD)/miller_pair.spice $(BUILD)/miller_mirror.spice cells/
+	cp $(BUILD)/miller.spice $(BUILD)/miller_pair.spice $(BUILD)/miller_mirror.spice $(BUILD)/miller_trim.spice cells/
 
 pictures: layout
 	klayout -zz -r doc/render_layout.py -rd gds=$(BUILD)/miller_pair.gds -rd png=doc/miller_pair.png
 	klayout -zz -r doc/render_layout.py -rd gds=$(BUILD)/miller_mirror.gds -rd png=doc/miller_mirror.png
 	klayout -zz -r doc/render_layout.py -rd gds=$(BUILD)/miller.gds -rd png=doc/miller.png
+	klayout -zz -r doc/render_layout.py -rd gds=$(BUILD)/miller_trim.gds -rd png=doc/miller_trim.png
 
 clean:
 	rm -rf build

@@ -3,8 +3,11 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 vmid mid 0 {vdd/2}
-xdut inp inn out ibias vdd 0 miller
+xdut inp inn out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 10p
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 * COMMON-MODE SOURCES, INP = VDD/2 + VCM and INN = OUT + VCM
 vcmp inp mid dc 0 ac 1

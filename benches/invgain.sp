@@ -2,8 +2,11 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 vref inp 0 {vdd/2}
-xdut inp inn out ibias vdd 0 miller
+xdut inp inn out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 {cload}
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 * FEEDBACK AND DRIVE, pole of RF and CF near 1.6e-10 Hz
 * RF sets the DC operating point and CF carries the signal onto INN. The gain is

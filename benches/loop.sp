@@ -2,8 +2,11 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 vin inp 0 dc {vdd/2}
-xdut inp inn out ibias vdd 0 miller
+xdut inp inn out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 {cload}
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 * PROBE, OUT drives the loop side and INN is the load side
 vprobe inn out dc 0 ac 0

@@ -3,8 +3,11 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 vin inp 0 dc {vdd/2} ac 1
-xdut inp inn out ibias vdd 0 miller
+xdut inp inn out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 10p
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 * FEEDBACK, pole of RF and CF near 1.6e-10 Hz
 * RF's own 4 fA/rtHz is shorted by CF, which leaves under 1e-21 V/rtHz on INN at 1 MHz.

@@ -3,8 +3,11 @@
 vdd vdd 0 dc {vdd} ac 0
 ibias ibias 0 {ibias}
 vin inp 0 dc {vdd/2} ac 1
-xdut inp out out ibias vdd 0 miller
+xdut inp out out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 10p
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 .control
 * follower gain

@@ -1,8 +1,11 @@
 * slew: rising and falling slew rates of the unity-gain follower, sr_vus the smaller
 vdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
-xdut inp out out ibias vdd 0 miller
+xdut inp out out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 {cload}
+
+* REGISTER, held in reset at code 1000
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 * STEP, VDD/2 - 0.5 V to VDD/2 + 0.3 V
 * The 0.8 V step switches the pair fully (that takes about 0.2 V) and stays under

@@ -5,8 +5,13 @@
 vdd vdd 0 dc {vdd} pwl(0 0 5u {vdd})
 ibias ibias 0 dc {ibias} pwl(0 0 5u {ibias})
 ein inp 0 vdd 0 0.5
-xdut inp out out ibias vdd 0 miller
+xdut inp out out ibias vdd 0 trim0 trim1 trim2 trim3 miller
 cl out 0 10p
+
+* REGISTER, held in reset at code 1000
+* Its outputs stand at the full {vdd} from the start of the ramp, above VDD until the ramp ends. The
+* TRIM pins drive gates only, so this adds no supply current.
+xreg 0 vdd 0 0 0 0 trim0 trim1 trim2 trim3 trim_register
 
 .control
 op

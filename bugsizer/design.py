@@ -25,7 +25,9 @@ EXPECTED_KIND = {
     "M3": "sg13_hv_nmos", "M4": "sg13_hv_nmos", "M5": "sg13_hv_nmos",
     "M6": "sg13_hv_pmos", "M7": "sg13_hv_pmos", "M8": "sg13_hv_pmos",
     "CC": "cap_cmim", "RC": "rppd",
+    "MU": "sg13_hv_pmos", "MS": "sg13_hv_pmos", "MIP": "sg13_hv_pmos", "MIN": "sg13_hv_nmos",
 }
+TRIM_DEVICES = ("MU", "MS", "MIP", "MIN")  # unit sources, switches, the inverters' PMOS and NMOS
 CURRENTS = ("ibias_ua", "i0_ua", "i5_ua")
 
 
@@ -73,6 +75,7 @@ class Design:
     currents: dict
     predictions: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
+    trim: dict = field(default_factory=dict)   # the trim DAC's table, empty without one
 
     def mos(self, name):
         return self.devices[name]
@@ -177,6 +180,26 @@ def load(path):
                 raise DesignError(
                     f"device {name}: {devices[name].fingers} fingers per side in the input pair, "
                     f"at most {PAIR_MAX_FINGERS} (one finger cut to half must move the merged width by over 2%)")
+        present = [name for name in TRIM_DEVICES if name in tables]
+        if present and len(present) != len(TRIM_DEVICES):
+            raise DesignError(f"the trim DAC needs every one of {', '.join(TRIM_DEVICES)}, not only "
+                              f"{', '.join(present)}")
+        trim = {}
+        if present:
+            for name in TRIM_DEVICES:
+                if not isinstance(tables[name], dict):
+                    raise DesignError(f"device {name} is not a table")
+                devices[name] = _read_mos(name, tables[name])
+            trim = data.get("trim")
+            if not isinstance(trim, dict):
+                raise DesignError("the trim DAC's devices need a [trim] table")
+            trim = {key: _number("trim", trim, key) for key in ("unit_ua", "lsb_mv")} | {
+                "reset_code": _number("trim", trim, "reset_code", int)}
+            if devices["MU"].units != 15 or devices["MS"].units != 8 or devices["MIP"].units != 4 \
+                    or devices["MIN"].units != 4:
+                raise DesignError("the 4-bit trim DAC takes 15 unit sources, 8 switches and 4 inverters")
+        elif "trim" in data:
+            raise DesignError("a [trim] table without the trim DAC's devices")
         currents = data.get("current")
         if not isinstance(currents, dict):
             raise DesignError("no [current] table")
@@ -184,7 +207,7 @@ def load(path):
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
     return Design(path, devices, passives, currents,
-                  data.get("prediction", {}), data.get("note", {}))
+                  data.get("prediction", {}), data.get("note", {}), trim)
 
 
 # DRAWING RULES
@@ -290,6 +313,14 @@ def from_walk(walk, command, model, inputs=None):
     lines.append(f"i0_ua = {_value(walk.values['I0'] * 1e6)}")
     lines.append(f"i5_ua = {_value(walk.values['I5'] * 1e6)}")
     lines.append("")
+    if walk.trim:
+        for role, table in walk.trim["devices"].items():
+            lines.append(f"[device.{role}]")
+            lines += [f"{key} = {_value(value)}" for key, value in table.items()]
+            lines.append("")
+        lines.append("[trim]")
+        lines += [f"{key} = {_value(walk.trim[key])}" for key in ("unit_ua", "lsb_mv", "reset_code")]
+        lines.append("")
     lines.append("[prediction.walk]")
     for symbol in ("gm1", "gm5"):
         lines.append(f"{symbol}_ms = {_value(walk.values[symbol] * 1e3)}")

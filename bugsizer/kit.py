@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -58,3 +59,36 @@ def pcell_library():
     if library is None:
         raise KitError("the kit's PCell library SG13_dev did not register")
     return library
+
+
+class Rules(dict):
+    """Rule values in nm by the names of the kit's DRC deck."""
+
+    def __init__(self, values, blank):
+        super().__init__(values)
+        self.blank = blank     # names that the table lists with no number
+
+    def __missing__(self, name):
+        if name in self.blank:
+            raise KitError(f"rule {name} has no value in the kit's DRC rule table ({self.blank[name]!r})")
+        raise KitError(f"the kit's DRC rule table has no rule {name!r}")
+
+
+def drc_rules():
+    """The kit's DRC rule table (drc_rules in sg13g2_tech_default.json, in um), in nm."""
+    path = root() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    if not path.is_file():
+        raise KitError(f"the kit has no DRC rule table at {path}")
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path} holds no drc_rules table: {error}") from None
+    if not isinstance(table, dict) or not table:
+        raise KitError(f"{path} holds no drc_rules table")
+    values, blank = {}, {}
+    for name, value in table.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[name] = int(round(value * 1000))
+        else:
+            blank[name] = value
+    return Rules(values, blank)

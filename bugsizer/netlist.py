@@ -6,7 +6,9 @@ from . import design as design_point
 
 PAIR_PORTS = ("INP", "INN", "TAIL", "N1", "N2", "VDD")
 MIRROR_PORTS = ("N1", "N2", "VSS")
-CORE_PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
+TRIM_BITS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
+CORE_PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS") + TRIM_BITS
+TRIM_PORTS = ("N1", "N2", "IBIAS", "VDD", "VSS") + TRIM_BITS
 
 # drain, gate, source, bulk of each core device
 MOS_NODES = {
@@ -44,6 +46,27 @@ def passive_lines(passive):
             f"b={passive.bends}"]
 
 
+def trim_lines(point):
+    """The trim DAC: bit k has 2^k unit sources into its node Sk, and a PMOS pair steers Sk to N1
+    when TRIMk is high (its gate driven low by the bit's inverter) and to N2 when it is low."""
+    def line(role, index, nodes):
+        mos = point.mos(role)
+        return (f"X{role}_{index} {' '.join(nodes)} {mos.kind} w={_um(mos.unit_w_um)} l={_um(mos.l_um)} "
+                f"ng={mos.ng}")
+
+    lines = []
+    for index in range(point.mos("MU").units):
+        bit = (index + 1).bit_length() - 1
+        lines.append(line("MU", index + 1, (f"S{bit}", "IBIAS", "VDD", "VDD")))
+    for bit, name in enumerate(TRIM_BITS):
+        lines.append(line("MS", 2 * bit + 1, ("N1", f"{name}B", f"S{bit}", "VDD")))
+        lines.append(line("MS", 2 * bit + 2, ("N2", name, f"S{bit}", "VDD")))
+    for bit, name in enumerate(TRIM_BITS):
+        lines.append(line("MIP", bit + 1, (f"{name}B", name, "VDD", "VDD")))
+        lines.append(line("MIN", bit + 1, (f"{name}B", name, "VSS", "VSS")))
+    return lines
+
+
 def cells(point):
     pair = {"name": "miller_pair", "ports": PAIR_PORTS,
             "lines": mos_lines(point.mos("M1")) + mos_lines(point.mos("M2"))}
@@ -57,8 +80,12 @@ def cells(point):
         core_lines += mos_lines(point.mos(name))
     for name in ("CC", "RC"):
         core_lines += passive_lines(point.passives[name])
+    trim = None
+    if point.trim:
+        trim = {"name": "miller_trim", "ports": TRIM_PORTS, "lines": trim_lines(point)}
+        core_lines.insert(2, "Xtrim " + " ".join(TRIM_PORTS) + " miller_trim")
     core = {"name": "miller", "ports": CORE_PORTS, "lines": core_lines}
-    return pair, mirror, core
+    return pair, mirror, trim, core
 
 
 def render(cell_list, source):
@@ -73,10 +100,13 @@ def write(folder):
     folder = Path(folder)
     point = design_point.load(folder / "design.toml")
     source = f"{folder.as_posix()}/design.toml"
-    pair, mirror, core = cells(point)
+    pair, mirror, trim, core = cells(point)
     written = []
-    for name, cell_list in (("miller_pair", [pair]), ("miller_mirror", [mirror]),
-                            ("miller", [pair, mirror, core])):
+    groups = [("miller_pair", [pair]), ("miller_mirror", [mirror])]
+    if trim:
+        groups.append(("miller_trim", [trim]))
+    groups.append(("miller", [cell for cell in (pair, mirror, trim, core) if cell]))
+    for name, cell_list in groups:
         path = folder / f"{name}.spice"
         path.write_text(render(cell_list, source))
         written.append(path)

@@ -19,7 +19,9 @@ SPECIFICATION = {
     "vdd": ("V", 0.5, 3.3),
     "vdd_min": ("V", 0.5, 3.3),
     "input_common_mode": ("V", 0.0, 3.3),
+    "residual_offset": ("V", 1e-6, 1.0),
 }
+OPTIONAL = {"residual_offset"}  # only the trim DAC's walk needs it
 
 
 class SpecError(ValueError):
@@ -56,6 +58,7 @@ class Specification:
     vdd: float
     vdd_min: float
     input_common_mode: float
+    residual_offset: float = None
 
 
 def load(path):
@@ -70,6 +73,8 @@ def load(path):
     values = {}
     for key, (unit, least, greatest) in SPECIFICATION.items():
         if key not in table:
+            if key in OPTIONAL:
+                continue
             raise SpecError(f"{path}: missing key '{key}'")
         value = quantity(table[key], unit, f"{path}: {key}")
         if not least <= value <= greatest:

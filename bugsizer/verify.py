@@ -179,7 +179,7 @@ def operating_deck(point, schematic, corner):
     return (f"* verify: follower operating point at {corner}\n" + ngspice.corner_header(corner)
             + f".include {Path(schematic).resolve()}\n"
             f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\nvin inp 0 {table['vdd'] / 2}\n"
-            "xdut inp out out ibias vdd 0 miller\ncl out 0 10p\n"
+            "xdut inp out out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
             f".control\nop\nlet gm1_ms = 1000*({sums['M1']})\nlet gm5_ms = 1000*({sums['M5']})\n"
             "print gm1_ms\nprint gm5_ms\n.endc\n.end\n")
 
@@ -190,7 +190,7 @@ def transimpedance_deck(netlist_path, corner):
     return (f"* verify: transimpedance from N2 to OUT at {corner}\n" + ngspice.corner_header(corner)
             + f".include {Path(netlist_path).resolve()}\n"
             f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\n"
-            f"vin inp 0 dc {table['vdd'] / 2}\nxdut inp inn out ibias vdd 0 miller\ncl out 0 10p\n"
+            f"vin inp 0 dc {table['vdd'] / 2}\nxdut inp inn out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
             "rf out inn 1g\ncf inn 0 1\niinject 0 xdut.n2 dc 0 ac 1\n"
             ".control\nac dec 40 1 1g\nlet zt = v(out)\nwrdata transimpedance.txt db(zt) 180*cph(zt)/pi\n"
             "echo transimpedance_done = 1\n.endc\n.end\n")
@@ -203,7 +203,7 @@ def offset_deck(netlist_path, seed):
             f".lib cornerMOShv.lib {MISMATCH_SECTION}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
             f".temp {table['temp']}\n.option seed={seed}\n.include {Path(netlist_path).resolve()}\n"
             f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\nvin inp 0 {table['vdd'] / 2}\n"
-            "xdut inp out out ibias vdd 0 miller\n"
+            "xdut inp out out ibias vdd 0 0 0 0 vdd miller\n"
             ".control\nop\nlet vos_mv = 1000*(v(out) - v(inp))\nprint vos_mv\n"
             "echo mismatch_seed = $rndseed\n.endc\n.end\n")
 

@@ -47,6 +47,7 @@ class Walk:
     values: dict = field(default_factory=dict)
     predictions: dict = field(default_factory=dict)   # corner: name: value
     own: dict = field(default_factory=dict)   # the walk's textbook figures, for a model without corners
+    trim: dict = None   # the trim DAC's devices and figures, when the choices ask for one
     passes: int = 1
 
     def step(self, symbol, name, value, unit, scale, slide):
@@ -156,6 +157,9 @@ def size(spec, model, choices):
         walk.hypotheses.append(Hypothesis("walk settles", f"C2, CC, crossover, RC and draws within "
                                           f"{SETTLED:.0e} in {PASSES} passes", 0.0, 1.0, "11",
                                           at_least=True))
+    if "trim_lsb_mv" in choices:
+        from . import dac
+        dac.size(walk, spec, model, choices, analysis.drawn_sizes(walk)[1])
     return walk
 
 

@@ -133,7 +133,7 @@ def fit(design_path, folder, window=WINDOW_V):
     if CORNER not in locked_corners():
         raise FitError(f"the locked corners hold no {CORNER}")
     drain = currents(point)
-    sizes = {role: (mos.w_um, mos.l_um, drain[role]) for role, mos in point.devices.items()}
+    sizes = {role: (point.mos(role).w_um, point.mos(role).l_um, current) for role, current in drain.items()}
     found = FollowerBias(folder).bias(sizes, CORNER)
 
     devices = {}

@@ -108,7 +108,7 @@ def follower_deck(walked, corner, vdd, vin):
             + ngspice.corner_header(corner)
             + f".include {walked.folder / 'miller.spice'}\n"
             f"vdd vdd 0 {vdd}\nibias ibias 0 {CORNERS[corner]['params']['ibias']}\nvp inp 0 {vin}\n"
-            "xdut inp out out ibias vdd 0 miller\ncl out 0 10p\n"
+            "xdut inp out out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
             ".control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
@@ -160,12 +160,17 @@ def test_gm_against_the_follower(walked, follower, corner):
 
 # GBW AND PHASE MARGIN AGAINST THE LOOP BENCH
 LOOP_CASES = [(corner, cload) for corner in ("tt", "ss", "ff") for cload in LOADS]
+GBW_MISS = ("the loop model reads the GBW of the walk's point with the trim DAC 3.0% to 3.2% high against the loop "
+            "bench, past the 3% goal; gm1 alone is 1.6% high at tt")
+GBW_MISSES = {("tt", "10p"), ("tt", "1p"), ("ss", "10p"), ("ss", "1p"), ("ff", "1p")}
 
 
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="the loop model reads the GBW 3.2% to 3.4% high at tt, ss and ff on the walk's point, "
-                          "past the 3% goal; gm1 alone is 1.3% to 1.6% high")
-@pytest.mark.parametrize("corner, cload", LOOP_CASES)
+def loop_cases(misses, reason):
+    return [pytest.param(corner, cload, marks=pytest.mark.xfail(raises=AssertionError, strict=True, reason=reason))
+            if (corner, cload) in misses else (corner, cload) for corner, cload in LOOP_CASES]
+
+
+@pytest.mark.parametrize("corner, cload", loop_cases(GBW_MISSES, GBW_MISS))
 def test_loop_gbw_against_the_bench(walked, loop_bench, corner, cload):
     predicted = walked.point.predictions[corner][f"gbw{LOADS[cload]}_mhz"]
     simulated = loop_bench(corner, cload)["gbw_mhz"]
@@ -175,14 +180,7 @@ def test_loop_gbw_against_the_bench(walked, loop_bench, corner, cload):
     assert abs(error) <= GBW_GOAL
 
 
-PM_MISSES = {("ff", "1p"): "loop model PM at ff, CL 1 pF: 92.40 deg predicted, 90.27 deg simulated, "
-                           "2.13 deg off against the 2 deg goal"}
-
-
-@pytest.mark.parametrize("corner, cload", [
-    pytest.param(corner, cload, marks=pytest.mark.xfail(raises=AssertionError, strict=True,
-                                                        reason=PM_MISSES[corner, cload]))
-    if (corner, cload) in PM_MISSES else (corner, cload) for corner, cload in LOOP_CASES])
+@pytest.mark.parametrize("corner, cload", LOOP_CASES)
 def test_loop_phase_margin_against_the_bench(walked, loop_bench, corner, cload):
     predicted = walked.point.predictions[corner][f"pm{LOADS[cload]}_deg"]
     simulated = loop_bench(corner, cload)["pm_deg"]
@@ -214,7 +212,7 @@ def test_offset_sigma_against_monte_carlo(walked, tmp_path):
                 f".lib cornerCAP.lib {cap}\n.temp {corner['temp']}\n.option seed={seed}\n"
                 f".include {walked.folder / 'miller.spice'}\n"
                 f"vdd vdd 0 {vdd}\nibias ibias 0 {corner['params']['ibias']}\nvp inp 0 {vdd / 2}\n"
-                "xdut inp out out ibias vdd 0 miller\n"
+                "xdut inp out out ibias vdd 0 0 0 0 vdd miller\n"
                 ".control\nop\nlet vos_mv = 1000*(v(out) - v(inp))\nprint vos_mv\n.endc\n.end\n")
         return printed(ngspice.run(deck, tmp_path / f"sample{seed}"), ["vos_mv"])["vos_mv"]
 
@@ -349,3 +347,30 @@ def test_slew_rate_against_the_slew_bench(walked, tmp_path):
           f"(falling edge {values['sr_fall_vus']:.3f}), error {values['sr_vus'] / predicted - 1:+.1%}")
     assert values["sr_vus"] == pytest.approx(predicted, rel=0.25)
     assert values["sr_fall_vus"] == pytest.approx(predicted, rel=0.10)
+
+
+# TRIM DAC
+def test_trim_transfer_against_an_operating_point_sweep(walked, tmp_path):
+    """The 16 codes at tt without mismatch, TRIM pins held by sources: monotonic, the mean step within 5% of the
+    walk's LSB, and the reset code half an LSB above the midpoint of codes 7 and 8."""
+    vdd = CORNERS["tt"]["vdd"]
+    lines = ["* gm/ID walk point, trim transfer at tt", ngspice.corner_header("tt"),
+             f".include {walked.folder / 'miller.spice'}", f"vdd vdd 0 {vdd}",
+             f"ibias ibias 0 {CORNERS['tt']['params']['ibias']}", f"vin inp 0 {vdd / 2}",
+             "xdut inp out out ibias vdd 0 trim0 trim1 trim2 trim3 miller"]
+    lines += [f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]
+    lines.append(".control")
+    for code in range(16):
+        lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += ["op", f"let vos{code} = 1000*(v(out) - v(inp))", f"print vos{code}"]
+    lines += [".endc", ".end"]
+    offsets = np.array(list(printed(ngspice.run("\n".join(lines) + "\n", tmp_path),
+                                    [f"vos{code}" for code in range(16)]).values()))
+    steps = np.diff(offsets)
+    lsb = walked.point.trim["lsb_mv"]
+    print(f"tt: trim offsets {np.round(offsets, 3)} mV, steps {np.round(steps, 4)}, walk's LSB {lsb:.4f} mV, "
+          f"mean step {steps.mean():.4f} mV ({steps.mean() / lsb - 1:+.2%})")
+    assert np.all(steps > 0)
+    assert steps.mean() == pytest.approx(lsb, rel=0.05)
+    assert offsets[8] - (offsets[7] + offsets[8]) / 2 == pytest.approx(lsb / 2, rel=0.05)
+    assert walked.point.trim["reset_code"] == 8

@@ -30,7 +30,7 @@ def follower(tmp_path, corner, extra, control):
             + ngspice.corner_header(corner)
             + f".include {tmp_path / 'miller.spice'}\n"
             f"vdd vdd 0 {vdd}\nibias ibias 0 10u\nvp inp 0 {vdd / 2}\n"
-            "xdut inp out out ibias vdd 0 miller\ncl out 0 10p\n" + extra
+            "xdut inp out out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n" + extra
             + ".control\nop\n" + control(point) + ".endc\n.end\n")
     return point, ngspice.figures(ngspice.run(deck, tmp_path / "run"))
 
@@ -164,7 +164,7 @@ def test_offset_sigma_against_monte_carlo(tmp_path):
                 f".lib cornerCAP.lib cap_typ\n.temp {CORNERS['tt']['temp']}\n.option seed={seed}\n"
                 f".include {tmp_path / 'miller.spice'}\n"
                 f"vdd vdd 0 {vdd}\nibias ibias 0 10u\nvp inp 0 {vdd / 2}\n"
-                "xdut inp out out ibias vdd 0 miller\n"
+                "xdut inp out out ibias vdd 0 0 0 0 vdd miller\n"
                 ".control\nop\nlet vos_mv = 1000*(v(out) - v(inp))\nprint vos_mv\n.endc\n.end\n")
         return ngspice.figures(ngspice.run(deck, tmp_path / f"sample{seed}"))["vos_mv"]
 

@@ -5,7 +5,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from bugsizer import design, layout, netlist
+from bugsizer import arrays, design, layout, netlist
 from conftest import HAND_POINT, dump
 
 ACTIV = db.LayerInfo(1, 0)
@@ -31,6 +31,19 @@ BLOCKS = {
     layout.DRIVER.name: (("M5",), "nmosHV", "ptap1", "VSS"),
 }
 
+# the walk's trim DAC: unit sources, switches, the inverters' PMOS and NMOS
+TRIM_DEVICES = {
+    "MU": {"kind": "sg13_hv_pmos", "w_um": 21.15, "l_um": 3.0, "fingers": 15, "units": 15},
+    "MS": {"kind": "sg13_hv_pmos", "w_um": 8.0, "l_um": 0.45, "fingers": 8, "units": 8},
+    "MIP": {"kind": "sg13_hv_pmos", "w_um": 4.0, "l_um": 0.45, "fingers": 4, "units": 4},
+    "MIN": {"kind": "sg13_hv_nmos", "w_um": 2.0, "l_um": 0.45, "fingers": 4, "units": 4},
+}
+TRIM_BLOCKS = {
+    layout.TRIM_UNITS.name: ("pmosHV", "ntap1"),
+    layout.TRIM_SWITCHES.name: ("pmosHV", "ntap1"),
+    layout.TRIM_INVERTERS.name: ("nmosHV", "ptap1"),
+}
+
 
 def _with_devices(pair, mirror):
     """The hand point with other M1 to M4 tables, each given as (w_um, l_um, fingers, units)."""
@@ -49,12 +62,22 @@ def _build(folder, text=None):
     return layout.write(folder)
 
 
-@pytest.fixture(scope="module", params=["hand", "other"])
+def _with_trim(text=None):
+    """A design point with the walk's trim DAC added."""
+    data = tomllib.loads(text or HAND_POINT.read_text())
+    data["device"].update(TRIM_DEVICES)
+    data["trim"] = {"unit_ua": 0.317195, "lsb_mv": 0.603655, "reset_code": 8}
+    return dump(data)
+
+
+@pytest.fixture(scope="module", params=["hand", "other", "trim"])
 def built(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     text = None
     if request.param == "other":
         text = _with_devices((180.0, 0.6, 18, 6), (72.0, 1.5, 6, 2))
+    elif request.param == "trim":
+        text = _with_trim()
     paths = _build(folder, text)
     return folder, paths, design.load(folder / "design.toml")
 
@@ -64,7 +87,12 @@ def core(built):
     """The core of a build with its wired devices, read once."""
     folder, _, point = built
     source, cell = _read(folder, "miller")
-    return point, source, cell, _devices(source, cell)
+    devices = _devices(source, cell)
+    trim = [instance.bbox() for instance in cell.each_inst() if instance.cell.name == "miller_trim"]
+    assert len(trim) == (1 if point.trim else 0)
+    if trim:
+        devices = [device for device in devices if not trim[0].contains(device[1].center())]
+    return point, source, cell, devices
 
 
 def _read(folder, name):
@@ -130,7 +158,7 @@ def _devices(source, cell, kinds=("pmosHV", "nmosHV")):
             strips = sorted((shape.box for shape in child.each_shape(source.layer(METAL1))), key=lambda box: box.left)
 
             def named(layer, boxes):
-                return {nets.probe_net(layer, trans * box.center()).name for box in boxes}
+                return {nets.probe_net(layer, trans * box.center()).expanded_name() for box in boxes}
 
             devices.append((kind, activ, named(poly, gates), named(metal1, strips[1::2]),
                             named(metal1, strips[0::2])))
@@ -277,13 +305,13 @@ def test_every_port_pinned_on_metal(built, name):
 
 @pytest.mark.parametrize("units", [2, 4, 6, 10, 12, 24])
 def test_rows_share_a_centroid(units):
-    _check_centroid(layout.rows(units))
+    _check_centroid(arrays.rows(units))
 
 
 @pytest.mark.xfail(raises=AssertionError, reason="an odd unit count can't be balanced between two rows", strict=True)
 @pytest.mark.parametrize("units", [1, 3, 5])
 def test_rows_share_a_centroid_odd(units):
-    _check_centroid(layout.rows(units))
+    _check_centroid(arrays.rows(units))
 
 
 def _check_centroid(pattern):
@@ -309,7 +337,7 @@ TOO_WIDE = ((720.0, 2.0, 24, 1), (120.0, 2.0, 8, 4))
 
 def _out_of_reach(source, cell, kind, tap, trans=None):
     """Activ of the units that lies more than 20 um from every tap of the block."""
-    reach = _ring(source, cell, tap, trans).sized(layout.LATCH_UP)
+    reach = _ring(source, cell, tap, trans).sized(arrays.LATCH_UP)
     activ = db.Region()
     for _, _, box in _instances(source, cell, kind, trans):
         activ.insert(box)
@@ -447,9 +475,10 @@ def test_core_taps_tied(core):
 
 
 def test_core_ports_pinned_at_the_edge(core):
-    _, source, cell, _ = core
+    point, source, cell, _ = core
     pins = _pins(source, cell)
-    assert set(pins) == set(netlist.CORE_PORTS)
+    ports = netlist.CORE_PORTS if point.trim else tuple(set(netlist.CORE_PORTS) - set(netlist.TRIM_BITS))
+    assert set(pins) == set(ports)
     edge = cell.bbox()
     for name, box in pins.items():
         assert edge.left == box.left or edge.bottom == box.bottom or edge.right == box.right \
@@ -482,7 +511,7 @@ def test_sources_share_the_centre(core):
 @pytest.mark.parametrize("counts, row_count", [({"A": 30, "B": 13, "C": 1}, 4), ({"A": 20, "B": 10, "C": 2}, 4),
                                                ({"A": 7, "B": 5, "C": 1, "E": 3}, 4), ({"A": 8}, 2)])
 def test_spread_centres_every_device(counts, row_count):
-    pattern = layout.spread(counts, row_count)
+    pattern = arrays.spread(counts, row_count)
     middle = ((row_count - 1) / 2, (len(pattern[0]) - 1) / 2)
     for letter, count in counts.items():
         places = [(row, column) for row, letters in enumerate(pattern)
@@ -493,7 +522,7 @@ def test_spread_centres_every_device(counts, row_count):
 
 
 def test_spread_puts_spare_places_at_the_row_ends():
-    pattern = layout.spread({"A": 31, "B": 13, "C": 1}, 4)
+    pattern = arrays.spread({"A": 31, "B": 13, "C": 1}, 4)
     spare = [column for letters in pattern for column, letter in enumerate(letters) if letter == "D"]
     assert len(spare) == 3
     assert set(spare) <= {0, len(pattern[0]) - 1}
@@ -525,3 +554,86 @@ def test_rc_longer_than_the_m5_block(tmp_path):
     paths = _build(tmp_path, dump(data))
     source, cell = _read(tmp_path, "miller")
     assert "miller.gds" in {path.name for path in paths} and cell is not None
+
+
+# TRIM DAC
+
+@pytest.fixture(scope="module")
+def trimmed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trimmed")
+    _build(folder, _with_trim())
+    source, cell = _read(folder, "miller_trim")
+    return design.load(folder / "design.toml"), source, cell, _devices(source, cell)
+
+
+def _trim_units(point, devices):
+    """Unit sources by their steered node, and the Activ of every unit source and dummy beside them."""
+    length = point.mos("MU").l_um * 1000
+    steered, array = {}, db.Box()
+    for kind, activ, gates, drains, sources in devices:
+        if kind != "pmosHV" or activ.width() <= length:
+            continue
+        array += activ
+        if gates | drains | sources == {"VDD"}:
+            continue
+        assert (gates, sources) == ({"IBIAS"}, {"VDD"}), f"a unit source at {activ} is wired to {gates}, {sources}"
+        (drain,) = drains
+        steered.setdefault(drain, []).append(activ.center())
+    return steered, array
+
+
+def test_trim_devices_on_their_nets(trimmed):
+    """Bit k: 2^k unit sources into one node, a switch from it to N1 gated by the inverted TRIMk, one to N2 by TRIMk."""
+    point, _, _, devices = trimmed
+    steered, _ = _trim_units(point, devices)
+    assert sorted(len(places) for places in steered.values()) == [1, 2, 4, 8]
+    working = [device for device in devices if not (device[2] | device[3] | device[4]) <= {"VDD", "VSS"}]
+    assert len(working) == sum(point.mos(name).units for name in design.TRIM_DEVICES)
+    for node, places in steered.items():
+        bit = f"TRIM{len(places).bit_length() - 1}"
+        switches = {next(iter(drains)): gates for kind, _, gates, drains, sources in working
+                    if kind == "pmosHV" and sources == {node}}
+        assert set(switches) == {"N1", "N2"}
+        assert switches["N2"] == {bit}
+        (inverted,) = switches["N1"]
+        inverter = {(kind, next(iter(sources))) for kind, _, gates, drains, sources in working
+                    if drains == {inverted} and gates == {bit}}
+        assert inverter == {("pmosHV", "VDD"), ("nmosHV", "VSS")}
+
+
+def test_trim_bits_share_the_centre(trimmed):
+    """Bits 1 to 3 have their centroid on the centre of the unit array; bit 0 shares a mirrored pair with a dummy."""
+    point, _, _, devices = trimmed
+    steered, array = _trim_units(point, devices)
+    for places in steered.values():
+        if len(places) == 1:
+            continue
+        assert abs(2 * sum(spot.x for spot in places) - len(places) * (array.left + array.right)) <= len(places)
+        assert abs(2 * sum(spot.y for spot in places) - len(places) * (array.bottom + array.top)) <= len(places)
+
+
+@pytest.mark.parametrize("name", TRIM_BLOCKS)
+def test_trim_guard_rings_closed(trimmed, name):
+    _, source, cell, _ = trimmed
+    kind, tap = TRIM_BLOCKS[name]
+    child, trans = _block(cell, name)
+    ring = _ring(source, child, tap, trans)
+    assert ring.count() == 1
+    hole = _holes(ring)
+    units = _instances(source, child, kind, trans)
+    assert units
+    for _, _, activ in units:
+        assert _inside(activ, hole)
+    assert _out_of_reach(source, child, kind, tap, trans).is_empty()
+
+
+def test_trim_ports_pinned_on_metal(trimmed):
+    _, source, cell, _ = trimmed
+    assert set(_pins(source, cell)) == set(netlist.TRIM_PORTS)
+
+
+def test_trim_refuses_switches_and_inverters_of_two_units(tmp_path):
+    data = tomllib.loads(_with_trim())
+    data["device"]["MIP"]["l_um"] = 0.5
+    with pytest.raises(design.DesignError, match="MS and MIP"):
+        _build(tmp_path, dump(data))

@@ -32,7 +32,7 @@ def test_device_counts(built):
     _, pair = subckt(text, "miller_pair")
     _, mirror = subckt(text, "miller_mirror")
     ports, core = subckt(text, "miller")
-    assert ports == ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+    assert ports == ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
     assert len(pair) == point.mos("M1").units + point.mos("M2").units == 24
     assert len(mirror) == 8
     assert sum(line.startswith("XM") for line in core) == 8 + 30 + 13 + 1
@@ -72,3 +72,25 @@ def test_bad_design_point_writes_nothing(tmp_path):
     with pytest.raises(design.DesignError):
         netlist.write(tmp_path)
     assert not list(tmp_path.glob("*.spice"))
+
+
+def test_trim_dac_nodes(hand_data, write_point, tmp_path):
+    """Bit k's 2^k units feed Sk, and its switches take Sk to N1 with the inverted bit and to N2 with the bit."""
+    from test_dac import trim_devices
+    hand_data["device"].update(trim_devices())
+    hand_data["trim"] = {"unit_ua": 0.317, "lsb_mv": 0.6, "reset_code": 8}
+    write_point(hand_data)
+    netlist.write(tmp_path)
+    text = (tmp_path / "miller.spice").read_text()
+    ports, trim = subckt(text, "miller_trim")
+    _, core = subckt(text, "miller")
+    assert ports == list(netlist.TRIM_PORTS)
+    assert "Xtrim N1 N2 IBIAS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 miller_trim" in core
+    units = [line.split() for line in trim if line.startswith("XMU_")]
+    assert [sum(fields[1] == f"S{bit}" for fields in units) for bit in range(4)] == [1, 2, 4, 8]
+    assert all(fields[2:5] == ["IBIAS", "VDD", "VDD"] for fields in units)
+    switches = {fields[0]: fields[1:4] for fields in (line.split() for line in trim if line.startswith("XMS_"))}
+    assert switches["XMS_7"] == ["N1", "TRIM3B", "S3"] and switches["XMS_8"] == ["N2", "TRIM3", "S3"]
+    inverters = [line.split()[1:5] for line in trim if line.startswith(("XMIP_1 ", "XMIN_1 "))]
+    assert inverters == [["TRIM0B", "TRIM0", "VDD", "VDD"], ["TRIM0B", "TRIM0", "VSS", "VSS"]]
+    assert (tmp_path / "miller_trim.spice").is_file()

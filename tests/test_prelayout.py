@@ -5,7 +5,7 @@ import pytest
 from bugsizer import cli, prelayout
 
 EXTRACTED = """* miller, extracted by Magic
-.subckt miller INP INN OUT IBIAS VDD VSS
+.subckt miller INP INN OUT IBIAS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3
 X0 n2 n1 VSS VSS sg13_hv_nmos ad=2.85p pd=15.38u as=5.1p ps=30.68u w=15u l=2u pre_layout=0
 X1 OUT n2 VSS VSS sg13_hv_nmos ad=1.615p pd=8.88u as=1.615p ps=8.88u
 + w=8.5u l=0.8u pre_layout=0

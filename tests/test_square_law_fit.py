@@ -264,7 +264,7 @@ def second_simulation(result, folder):
              ngspice.corner_header("tt").rstrip("\n"),
              f".include {ROOT / 'build' / 'miller' / 'miller.spice'}",
              "vdd vdd 0 3.3", "ibias ibias 0 10e-6", "vp inp 0 1.65",
-             "xdut inp out out ibias vdd 0 miller", "cl out 0 10p"]
+             "xdut inp out out ibias vdd 0 0 0 0 vdd miller", "cl out 0 10p"]
     prints = []
     for kind, sign in (("nmos", 1), ("pmos", -1)):
         found = result["devices"][kind]

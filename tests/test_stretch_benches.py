@@ -21,7 +21,7 @@ GAMMA = 0.8
 
 # Output current clipped at irise and ifall, so that each edge slews at its own current into CINT and CL
 SLEW_MODEL = """* Amplifier with the core's ports and a clipped output current, for testing the slew bench
-.subckt miller inp inn out ibias vdd vss
+.subckt miller inp inn out ibias vdd vss trim0 trim1 trim2 trim3
 .param irise=100u ifall=50u cint=10p
 bout 0 out i = max(min(10m * (v(inp) - v(inn)), {irise}), -{ifall})
 cint out 0 {cint}
@@ -159,7 +159,7 @@ def pair_and_mirror_gm(netlist, folder):
                                 for index in range(mos.units))
     deck = ("* hand core in the follower at tt\n" + ngspice.corner_header("tt") + f".include {netlist}\n"
             f"vdd vdd 0 {TT['vdd']}\nibias ibias 0 {TT['params']['ibias']}\nvin inp 0 {TT['vdd'] / 2}\n"
-            "xdut inp out out ibias vdd 0 miller\ncl out 0 10p\n"
+            "xdut inp out out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
             f".control\nop\nlet gm1 = {sums['M1']}\nlet gm3 = {sums['M3']}\nprint gm1\nprint gm3\n.endc\n.end\n")
     values = ngspice.figures(ngspice.run(deck, folder, name="op"))
     return values["gm1"], values["gm3"]

@@ -23,7 +23,7 @@ vin inp 0 dc {half} ac 1
 rf out inn 1g
 cf inn 0 1
 cl out 0 {cload}
-xdut inp inn out ibias vdd 0 miller
+xdut inp inn out ibias vdd 0 0 0 0 vdd miller
 .control
 op
 let idd_ua = -1e6*i(vdd)

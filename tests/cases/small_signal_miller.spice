@@ -1,6 +1,6 @@
 * Small-signal Miller core with the core's ports, the nodes N1, N2, NZ and OUT of bugsizer.loop drawn as
 * G sources, resistors and capacitors, for testing the loop model against the loop bench
-.subckt miller inp inn out ibias vdd vss
+.subckt miller inp inn out ibias vdd vss trim0 trim1 trim2 trim3
 .param gm1=1m gm3=0.55m gm5=3.5m g1=11u g2=10u go=30u cm=0.5p c1=0.6p c2=0.5p cgd5=60f cc=10p rc=430
 * pair, half the differential input into each drain
 gp1 0 n1 inp inn {gm1/2}

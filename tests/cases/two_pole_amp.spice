@@ -1,5 +1,5 @@
 * Linear two-pole amplifier with the core's ports, for testing the benches' measurements
-.subckt miller inp inn out ibias vdd vss
+.subckt miller inp inn out ibias vdd vss trim0 trim1 trim2 trim3
 .param gm1=1m r1=100k c1=1.5915n gm2=100m r2=1k c2=4.3p
 g1 0 n1 inp inn {gm1}
 r1 n1 0 {r1}

@@ -203,6 +203,26 @@ Every one of the 57 hypothesis rows holds. The tightest of each kind:
 | least phase margin, CL 10 pF | 65.38 deg at sf_hot after extraction | 67.5 deg at sf_hot predicted at schematic level |
 
 The walk spends less gate area than the hand point, because it sizes the offset to the designed 0.8 mV with the least area, where the hand point kept the pair long and wide. It draws 9 uA less, and keeps gm5 lower (2.43 mS at ss against 3.03 mS) with a larger RC, which the rule allows because 1/gm5 rises with it. 
+### Trim DAC
+
+When the choices name an LSB (trim_lsb_mv, trim_unit_sigma and trim_range_sigmas in specs/miller-gmid.toml), the walk sizes the trim DAC on its settled point (bugsizer/dac.py). The specification must then give residual_offset.
+
+- The unit source carries half an LSB referred to the input, LSB x gm1 / 2 at tt, with the bias diode's VSG and the drain about 0.55 V (one switch drop) above N1.
+- Its length is the shortest tabled length whose unit matches to trim_unit_sigma, with the sigma taken from the same fitted mismatch coefficients as the offset budget (threshold term times gm/ID, the current factor and the width and length draws). The width comes from the table's current density, and is then scaled once by an ngspice run of the unit itself, because a unit this narrow carries more current per width than the wide table device.
+- The LSB, the range and the DAC's current are predicted at every corner from a run of the unit there, and the supply row counts the DAC.
+- The switches (1 um by 0.45 um) and the inverters (PMOS 1 um, NMOS 0.5 um, both 0.45 um) are fixed, since they carry no matched current.
+
+The walk prints four more hypotheses:
+
+| hypothesis | rule | walk's point |
+|---|---|---|
+| trim unit | sigma of one unit's current at most trim_unit_sigma (2.5%) | 1.92% |
+| trim step | greatest step at 3 sigma at most twice residual_offset (1.0 mV) | 0.738 mV, code 7 to 8 |
+| trim monotonic | least step at 3 sigma at least half an LSB | 0.469 mV against 0.302 mV, code 7 to 8 |
+| trim range | half range at least 4 designed offset sigmas | 4.53 mV against 3.20 mV |
+
+The step from code c to c + 1 moves 2^(k+1) - 1 units between N1 and N2, where k is the bit that rises, so the mid-code step (7 to 8, all 15 units) has the widest spread and is both the greatest and the least step. With a unit of 1.41 um by 3 um (0.317 uA at tt), the walk's point has an LSB of 0.604 mV at tt (0.498 mV at ff, 0.769 mV at ss), and the DAC draws 4.8 uA. These are the figures of `make design` on the sources of the commit that added the DAC.
+
 ### Predictions against simulation
 
 tests/test_gmid_walk.py runs the walk once, writes its netlist and simulates the schematic of its own design point. The figures below were printed by `.venv/bin/pytest -q -s tests/test_gmid_walk.py` on the sources of commit 64ebe21, with the test file before it was committed (34 passed, 1 xfailed, 116 s).
