@@ -366,6 +366,7 @@ def verify(folder, corners, samples=0, seed=11, workers=None, extracted=EXTRACTE
         report["offset"] = {"samples": samples, "seeds": [seeds[0], seeds[-1]], "ran": len(values),
                             "sigma_mv": sigma, "mean_mv": float(values.mean()) if len(values) else None,
                             "predicted_mv": expected, "predicted_by": source,
+                            "predicted_mean_mv": predicted.get("trim_reset_mv", 0.0),
                             "error": None if sigma is None or not expected else sigma / expected - 1,
                             "offsets_mv": {str(sample): offsets[sample] for sample in seeds if sample in offsets}}
     return report
@@ -391,12 +392,14 @@ def offset_table(report):
     sigma = "FAILED" if offset["sigma_mv"] is None else f"{offset['sigma_mv']:.4g}"
     error_text = "none" if offset["error"] is None else f"{offset['error']:+.1%}"
     predicted = "none" if offset["predicted_mv"] is None else f"{offset['predicted_mv']:.4g}"
+    # the reset code steers one unit more to N1 than to N2
+    mean = offset.get("predicted_mean_mv", 0.0)
     return "\n".join([
         f"offset at tt over {offset['ran']} of {offset['samples']} mismatch samples, seeds {offset['seeds'][0]} "
         f"to {offset['seeds'][1]}", "", "| quantity | unit | predicted | simulated | error |", "|---|---|---|---|---|",
         f"| offset sigma | mV | {predicted} | {sigma} | {error_text} |",
-        f"| offset mean | mV | 0 | {offset['mean_mv']:.4g} | |" if offset["mean_mv"] is not None else
-        "| offset mean | mV | 0 | FAILED | |"])
+        f"| offset mean | mV | {mean:.4g} | {offset['mean_mv']:.4g} | |" if offset["mean_mv"] is not None else
+        f"| offset mean | mV | {mean:.4g} | FAILED | |"])
 
 
 def plot(report, folder):

@@ -30,7 +30,7 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - ``tests/test_design.py::test_pair_finger_limit`` (24 accepted, 25 refused by the design point reader). The finger_narrowed fault entry is not built yet.
    * - R7
      - designed sigma at most 0.8 mV with pair coefficients and the width and length draws
-     - ``tests/test_hand_point.py::test_offset_sigma_against_monte_carlo`` holds the hand budget (0.61 mV at tt, with the width and length draws simulated at each unit's bias) within 10% of 200 mismatch samples of the whole core. That test's first form, a scratch run, found the first hand point at 0.84 mV against a budget of 0.69 mV, and the pair was lengthened (design note, section Offset of the first point). ``tests/test_gmid_walk.py::test_offset_sigma_against_monte_carlo`` holds the gm/ID walk's sigma (0.751 mV) within 10% of 200 mismatch samples of its own core (0.782 mV). The offset_sigma row is not built yet.
+     - ``tests/test_hand_point.py::test_offset_sigma_against_monte_carlo`` holds the hand budget (0.61 mV at tt, with the width and length draws simulated at each unit's bias) within 10% of 200 mismatch samples of the whole core. That test's first form, a scratch run, found the first hand point at 0.84 mV against a budget of 0.69 mV, and the pair was lengthened (design note, section Offset of the first point). ``tests/test_gmid_walk.py::test_offset_sigma_against_monte_carlo`` holds the gm/ID walk's sigma (0.751 mV) within 10% of 200 mismatch samples of its own core (0.782 mV). The offset_sigma row of ``signoff run signoff/miller.toml`` judges 40 mismatch samples at tt after extraction, at the trim register's reset code (0.623 mV at commit 90ec39e, design note, section Offset at the reset code).
    * - R8
      - the crossings ss_bcs, ff_hot and sf_hot locked; RC at bcs and 125 C at least the largest 1/gm5
      - The phase_margin row of ``signoff run signoff/miller.toml`` at all six locked corners after extraction with wire resistance (at least 65.38 deg, at sf_hot with CL 10 pF, in ``.ci/run`` at commit 13a7504). ``tests/test_hypotheses.py`` holds the rule itself: a case 1% past it fails, one just inside holds, the largest 1/gm5 is found in either order, and missing or garbled figures fail. The corner-crossing study (doc/crossings.md) ran the loop, open-loop and supply benches after extraction at all 90 combinations of section, supply, temperature and passives. The gm/ID walk prints the zero at every locked corner and the rule, with the rppd simulated at each corner's section and temperature (20% margin at ss_bcs on its own point).

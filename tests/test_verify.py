@@ -240,3 +240,12 @@ def test_schematic_older_than_the_point_is_written_again(point_folder):
     verify.netlists(point_folder, None, messages.append)
     assert any(message.startswith("wrote") for message in messages)
     assert schematic.stat().st_mtime >= point_time
+
+
+@pytest.mark.parametrize("reset, shown", [(0.3018, "| offset mean | mV | 0.3018 | 0.25 | |"), (None, "| offset mean | mV | 0 | 0.25 | |")])
+def test_offset_mean_predicted_at_the_reset_code(reset, shown):
+    offset = {"samples": 40, "seeds": [11, 50], "ran": 40, "sigma_mv": 0.6, "mean_mv": 0.25, "predicted_mv": 0.73,
+              "error": 0.6 / 0.73 - 1}
+    if reset is not None:
+        offset["predicted_mean_mv"] = reset
+    assert shown in verify.offset_table({"offset": offset}).splitlines()

@@ -1,6 +1,6 @@
 # Miller op-amp core
 
-The core is the two-stage Miller op-amp of the reference lecture (Opamp Design Process, slides 5 to 10) on the thick-oxide devices of IHP SG13G2 at 3.0 V to 3.3 V. A PMOS pair (M1, M2) with an NMOS mirror load (M3, M4) drives an NMOS common-source second stage (M5) with a PMOS current source (M6). The tail source M7 and the second-stage source M6 mirror the bias diode M8, which carries the 10 uA reference drawn out of IBIAS. CC is the Miller capacitor with its bottom plate on OUT, and RC is the nulling resistor between the first-stage output and the top plate of CC.
+The core is the two-stage Miller op-amp of the reference lecture (Opamp Design Process, slides 5 to 10) on the thick-oxide devices of IHP SG13G2 at 3.0 V to 3.3 V. A PMOS pair (M1, M2) with an NMOS mirror load (M3, M4) drives an NMOS common-source second stage (M5) with a PMOS current source (M6). The tail source M7 and the second-stage source M6 mirror the bias diode M8, which carries the 10 uA reference drawn out of IBIAS. CC is the Miller capacitor with its bottom plate on OUT, and RC is the nulling resistor between the first-stage output and the top plate of CC. A 4-bit current-steering DAC in the first-stage load trims the input offset (section Trim DAC).
 
 | net | function |
 |---|---|
@@ -12,6 +12,7 @@ The core is the two-stage Miller op-amp of the reference lecture (Opamp Design P
 | N1 | drain of M1, diode M3 and the gate of M4 |
 | N2 | first-stage output, drains of M2 and M4, gate of M5 |
 | NZ | between RC and the top plate of CC |
+| TRIM0 to TRIM3 | trim code, 3.3 V logic, TRIM3 the MSB |
 
 ## Design point
 
@@ -68,21 +69,88 @@ The pytest cases in tests/test_layout.py read the GDS back and check the count a
 
 ## Core layout
 
-`bugsizer layout build/miller` also writes the whole core (build/miller/miller.gds, top cell `miller`, 118.36 um x 148.58 um, 17586 um2), with the two central cells placed as subcells.
+`bugsizer layout build/miller` also writes the whole core (build/miller/miller.gds, top cell `miller`, 168.58 um x 166.02 um, 27988 um2), with the two central cells and the trim DAC placed as subcells.
 
 - M6, M7 and M8 share one array of the 13.02 um unit (L = 1 um, ng = 2) with dummies at the row ends, in an ntap1 ring tied to VDD, at the bottom left. M5 sits above it in a ptap1 ring tied to VSS, with the OUT spines in line.
 - RC is one straight rppd (4 um by 7.62 um) beside M5. The pair is mirrored in x to its right and the mirror turned over the pair, so N2 of both faces M5 and RC across the gap between the columns.
+- The trim DAC (cell miller_trim) stands as a third column right of the pair and the mirror, with its ring joined to the pair's by Metal1 at the bottom edge and its inverters' ring to the mirror's on VSS.
 - CC is two cmim units of 57.68 um side by side above the blocks, bottom plates (Metal5) on OUT and top plates through Vmim and TopMetal1 on NZ.
 - Routing uses Metal1 to Metal4, with vias up to the cmim plates. OUT, VDD and VSS are 3 um wide. The VSS strap from the M5 ring to the mirror ring crosses RC above its top head, or over its body between the heads when RC is longer than the M5 block (the gm5_factor fault's point has RC 20.5 um long). A bent RC is refused by the layout generator and listed in tests/misses.md.
-- INP, INN, IBIAS and VDD have their pins on the bottom edge, OUT and VSS on the left edge, each with a pin shape and a text on its own metal in the top cell. VSS is the only substrate tie: only the ptap1 rings and tap rows touch the substrate.
+- INP, INN, IBIAS and VDD have their pins on the bottom edge, OUT and VSS on the left edge, TRIM0 to TRIM3 on Metal4 on the right edge, each with a pin shape and a text on its own metal in the top cell. VSS is the only substrate tie: only the ptap1 rings and tap rows touch the substrate.
+- The generic array code (units, rows, rings, spines and the drawing canvas) is in bugsizer/arrays.py and the core's floorplan in bugsizer/layout.py. Rule values come by name from the kit's DRC rule table (sg13g2_tech_default.json, for example Cnt_a, V1_b1, NBL_a, NW_e1, LU_a), as the kit's PCell code reads them. Pitches of our own, such as the 0.5 um tracks and the gaps between blocks, are marked as ours in the source.
 
 ![miller](miller.png)
 
-The picture was drawn by `make pictures` at commit 343428a. `signoff run signoff/miller.toml` passes drc, lvs and pex on the core, extracted with wire resistance.
+The picture was drawn by `make pictures` at commit 90ec39e. `signoff run signoff/miller.toml` passes drc, lvs and pex on the core, extracted with wire resistance.
+
+## Trim DAC
+
+The trim DAC sits in the first-stage load. Bit k has 2^k unit sources, each mirrored from the bias diode M8 and carrying half an LSB referred to the input, into its own node Sk. A pair of PMOS switches steers Sk to N1 when TRIMk is high and to N2 when it is low. An inverter per bit, drawn from HV devices inside the block, drives the gate of the N1 switch, and TRIMk drives the N2 switch directly. The imbalance between N1 and N2 is (code - 7.5) LSB, and in the follower the input offset (OUT minus INP) rises with the code. The DAC draws 15 units from VDD at every code.
+
+| device | kind | W (um) | L (um) | units | role |
+|---|---|---|---|---|---|
+| MU | sg13_hv_pmos | 1.41 | 3.0 | 15 | unit sources, 0.317 uA each at tt |
+| MS | sg13_hv_pmos | 1.0 | 0.45 | 8 | switches, two a bit |
+| MIP | sg13_hv_pmos | 1.0 | 0.45 | 4 | inverters, PMOS |
+| MIN | sg13_hv_nmos | 0.5 | 0.45 | 4 | inverters, NMOS |
+
+| figure | walk's prediction |
+|---|---|
+| LSB at the input, tt (ss, ff) | 0.604 mV (0.769, 0.498) |
+| range at tt | plus or minus 4.53 mV |
+| offset at the reset code 1000 | plus half an LSB, 0.302 mV |
+| sigma of one unit's current | 1.92% (at most 2.5%) |
+| greatest and least step at 3 sigma, code 7 to 8 | 0.738 mV and 0.469 mV |
+| DAC current at tt | 4.79 uA |
+
+doc/sizing.md, section Trim DAC, describes how the walk sizes the unit and prints these as hypotheses with their margins.
+
+![trim DAC](miller_trim.png)
+
+The DAC's layout (cell miller_trim, 47.22 um x 105.14 um) is three arrays of the generic array code stacked in one column, with the spines that they share in line:
+
+- The 15 unit sources and one inner dummy in four rows of four, in their own ntap1 ring on VDD. Each bit's units lie in pairs mirrored through the array centre, so bits 1 to 3 have their centroid on the centre. The single unit of bit 0 shares such a pair with the dummy. Dummies close every row.
+- The 8 switches and the 4 inverter PMOS in a second ntap1 ring, joined to the first by Metal1. The source of each switch is its bit's Sk, which the array code now puts on a drain track of its own.
+- The 4 inverter NMOS in a ptap1 ring on VSS at the top.
+- TRIM0 to TRIM3 leave the inverters' spines on Metal4 to the right edge. N1 and N2 reach the pair's spines on Metal4 over the gap between the pair and the mirror, and IBIAS reaches M8's spine on Metal4 along the bottom edge.
+
+`signoff run signoff/miller.toml` checks miller_trim as a cell of its own (drc, lvs with 31 devices and 9 ports, pex) besides the core. tests/test_layout.py reads the GDS back for the wiring of every unit (2^k units into each steered node, its two switches to N1 and N2, the N2 switch gated by TRIMk and the other by the inverter of TRIMk), the centroids of bits 1 to 3, the rings and the pins.
+
+### Trim register
+
+The register is not part of the block. benches/trim_register.inc models it for the benches with four XSPICE d_dff code models loaded on the rising edge of CLK, an asynchronous reset to 1000, and dac_bridge outputs at VDD level. signoff/miller.toml names it under [spice] include, so `signoff` adds it to every simulation, and our own bench runs add it the same way. Every bench instantiates the register, and all but the offset bench hold it in reset. tests/test_register.py loads each of the 16 codes with a clock edge and checks the TRIM pins at VDD or 0 at tt and ss, and the reset to 1000.
+
+The register's outputs are ideal sources to ground. In the supply bench they stand at the full VDD while VDD ramps up, and in the psrr bench they do not follow the ripple on VDD.
+
+### Transfer
+
+![trim transfer](miller_trim_transfer.png)
+
+`.venv/bin/python doc/plot_trim.py` (after `make netlist`, on the sources of commit 90ec39e) sets each of the 16 codes on the TRIM pins of the schematic follower without mismatch and reads OUT minus INP from the operating point at tt, ss and ff.
+
+| corner | code 0 (mV) | code 15 (mV) | mean step (mV) | steps (mV) | walk's LSB (mV) |
+|---|---|---|---|---|---|
+| tt | -4.572 | 4.554 | 0.6084 | 0.6072 to 0.6089 | 0.6037 |
+| ss | -5.752 | 5.914 | 0.7777 | 0.7757 to 0.7785 | 0.7693 |
+| ff | -3.830 | 3.684 | 0.5009 | 0.5001 to 0.5013 | 0.4983 |
+
+The transfer is monotonic at all three corners, and the walk's LSB is within 1.1% of the simulated mean step. tests/test_gmid_walk.py holds the 16 codes at tt against the walk (monotonic, LSB within 5%, the reset code at plus half an LSB).
+
+### Offset at the reset code
+
+benches/offset.sp is a unity-gain follower with INP at VDD/2 and CL 10 pF. The register's reset is released at 0.5 us and OUT minus INP is read 2 us later as offset.vos_mv. The bench prints nothing unless the code reads 1000 and OUT lies within 50 mV of INP, because a dead amplifier would read the same rail in every sample and give a small sigma. tests/test_offset_bench.py holds it to two hand checks. On a linear amplifier of known gain A the bench reads -Vin/(1 + A) within 1e-5, and on the core a source of plus or minus 2 mV in series with INP (added in the test only) moves the reading by 1.9999 mV at tt and ss.
+
+| sigma of the offset at tt | mV | how |
+|---|---|---|
+| walk's prediction | 0.731 | fitted mismatch coefficients, doc/sizing.md |
+| schematic, 40 samples (seeds 11 to 50) | 0.602 | `bugsizer verify build/miller --corners tt --mc 40 --seed 11 --extracted ''`, sources of commit 90ec39e before it was committed |
+| extracted, 40 samples (seeds 1 to 40) | 0.623 | `make signoff`, offset_sigma row, sources of commit 90ec39e |
+
+The mean of the 40 extracted samples is 0.343 mV, against the half LSB (0.302 mV) that the reset code adds. The extracted sigma is 22% under the limit of 1 mV. Magic writes each ng=2 unit as two transistors with their own draws, which should read slightly lower than the schematic, but the two runs use different seeds, and over 40 samples a sigma scatters by about 11%, so the two figures can't be told apart. The walk's 0.731 mV reads 15% to 18% high here. Its budget held within 10% of 200 samples at schematic level (tests/test_gmid_walk.py, 0.751 mV against 0.782 mV on the earlier point), so 40 samples are too few to judge the prediction.
 
 ## Benches
 
-The benches are plain ngspice decks in benches/. Each has a title line, instantiates the core as `xdut inp inn out ibias vdd 0 miller`, takes `{vdd}`, `{ibias}` and `{cload}` from `signoff`, and prints its figures as `name = value`. The reference current is drawn out of IBIAS to ground, so it is supplied from VDD through M8 and counted in the supply current.
+The benches are plain ngspice decks in benches/. Each has a title line, instantiates the core as `xdut inp inn out ibias vdd 0 trim0 trim1 trim2 trim3 miller` with the trim register (section Trim register), takes `{vdd}`, `{ibias}` and `{cload}` from `signoff`, and prints its figures as `name = value`. The reference current is drawn out of IBIAS to ground, so it is supplied from VDD through M8 and counted in the supply current.
 
 | bench | circuit | figures |
 |---|---|---|
@@ -94,6 +162,7 @@ The benches are plain ngspice decks in benches/. Each has a title line, instanti
 | noise | the open-loop arrangement with CL 10 pF, one noise point | vn_1mhz_nv, the input-referred density at 1 MHz |
 | psrr | follower with CL 10 pF and AC ripple on VDD | vdd_10khz_db, -20 log10 of v(OUT)/v(VDD) at 10 kHz |
 | cmrr | follower with CL 10 pF and equal AC sources in series with INP and INN | cm_10khz_db, -20 log10 of v(OUT)/vcm at 10 kHz |
+| offset | follower with CL 10 pF, the register's reset released at 0.5 us | vos_mv, OUT minus INP 2 us later |
 
 The two AC runs of the loop bench give Tv = -v(OUT)/v(INN) under voltage injection and Ti = iy/(1 - iy) under current injection, where iy is the part of the injected current that flows on towards OUT. They are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), multiplied out because Ti is infinite when INN draws no current. Both benches judge the last falling 0 dB crossing, because a resonance past the first crossing can lift the loop over 0 dB again. Both read the phase at 1 Hz first, where a negative-feedback loop lies near 0 deg (-0.04 to -0.07 deg on the core), and print no figure past 90 deg, only an error line, so a loop with swapped inputs fails instead of reading 234 deg of margin.
 
@@ -123,23 +192,25 @@ The slew rate of the falling edge is I0/CC, because M5 can sink far more than th
 
 ## Results after extraction
 
-`signoff run signoff/miller.toml` judges every row on the netlist that its pex check extracts from the core's layout (Magic, wiring capacitance and wire resistance). These are the figures of `signoff run signoff/miller.toml` on the sources of commit 343428a.
+`signoff run signoff/miller.toml` judges every row on the netlist that its pex check extracts from the core's layout (Magic, wiring capacitance and wire resistance). These are the figures of `make signoff` on the sources of commit 90ec39e, the core with the trim DAC at its reset code.
 
 | row | limit | tt | ss | ff | ss_bcs | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|---|
-| gbw (MHz), CL 10 pF | at least 10 | 15.24 | 11.16 | 19.67 | 13.21 | 13.75 | 13.64 |
-| phase_margin (deg), CL 10 pF | at least 60 | 75.03 | 74.90 | 72.48 | 66.33 | 67.00 | 66.16 |
-| phase_margin (deg), CL 1 pF | at least 60 | 90.88 | 89.17 | 90.24 | 82.72 | 83.43 | 82.84 |
-| dc_gain (dB) | at least 66 | 82.13 | 81.77 | 82.13 | 81.77 | 81.22 | 81.64 |
-| supply_current (uA) | at most 500 | 452.8 | 452.2 | 453.2 | 452.2 | 453.1 | 453.5 |
+| gbw (MHz), CL 10 pF | at least 10 | 15.27 | 11.18 | 19.71 | 13.23 | 13.77 | 13.66 |
+| phase_margin (deg), CL 10 pF | at least 60 | 75.11 | 74.98 | 72.56 | 66.36 | 67.03 | 66.19 |
+| phase_margin (deg), CL 1 pF | at least 60 | 91.06 | 89.32 | 90.43 | 82.84 | 83.55 | 82.95 |
+| dc_gain (dB) | at least 66 | 82.01 | 81.63 | 82.02 | 81.63 | 81.07 | 81.51 |
+| supply_current (uA) | at most 500 | 457.7 | 457.1 | 457.9 | 457.1 | 458.0 | 458.4 |
+| offset_sigma (mV), 40 samples | at most 1 | 0.623 | | | | | |
 
-Every row of the four is met at every corner. The binding figures and where their margin went:
+Every row of the five is met at every corner where it is judged. The binding figures and where their margin went:
 
-- GBW, 11.16 MHz at ss (11.6% over). The walk aims 15% over the limit at ss with CC at wcs, its loop model reads 3.1% high there, and pre_layout=0 hides a further 1.7% (below).
-- Phase margin, 66.16 deg at sf_hot with 10 pF (6.2 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest. pre_layout=0 hides 1.0 deg of it.
-- DC gain, 81.22 dB at ff_hot (15.2 dB over), and the supply current, 453.5 uA at sf_hot (46.5 uA under, of which the trim DAC needs about 5 uA).
+- GBW, 11.18 MHz at ss (11.8% over). The walk aims 15% over the limit at ss with CC at wcs, its loop model reads 2.9% high there, and pre_layout=0 hides a further 1.6% (below).
+- Phase margin, 66.19 deg at sf_hot with 10 pF (6.2 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest. pre_layout=0 hides 1.0 deg of it.
+- DC gain, 81.07 dB at ff_hot (15.1 dB over), and the supply current, 458.4 uA at sf_hot (41.6 uA under, 4.8 uA of it the trim DAC).
+- Offset sigma, 0.623 mV over 40 samples at tt (0.377 mV under), section Offset at the reset code.
 
-The offset rows wait for the trim DAC.
+The DAC moved the loop figures by under 0.2 deg and 0.2% from the block without it (commit 343428a), and the DC gain by 0.15 dB, because its switches add their drain capacitance and output conductance to N1 and N2. residual_offset waits for the trim search.
 
 The stretch rows gate nothing. After extraction they read as follows, from the run named below.
 
@@ -151,7 +222,7 @@ The stretch rows gate nothing. After extraction they read as follows, from the r
 | cmrr_10khz (dB) | at least 70 | 103.2 | 101.2 | 93.6 | 101.2 | 111.5 | 102.3 |
 | dc_gain_inverting (dB), CL 10 pF | at least 66 | 82.13 | 81.77 | 82.13 | 81.77 | 81.22 | 81.64 |
 
-All five are met at every corner. The noise at the hot corners is the closest, 13% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from `make signoff` on the sources of commit b63b1f0, whose four binding rows read exactly as in the table above.
+All five are met at every corner. The noise at the hot corners is the closest, 12% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from `make signoff` on the sources of commit b63b1f0, before the trim DAC. On the block with the DAC (commit 90ec39e) the least figures are 10.49 V/us at ss, 8.79 nV/rtHz at ss, 93.5 dB of PSRR at ff and 90.8 dB of CMRR at ff, all met.
 
 ![loop gain at tt](miller_loop_tt.png)
 
@@ -167,33 +238,33 @@ The walk's predictions (build/miller/design.toml) beside the extracted figures a
 
 | corner | GBW, CL 10 pF (MHz) | phase margin, CL 10 pF (deg) | phase margin, CL 1 pF (deg) | DC gain (dB) | supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 15.69 / 15.24 / +3.0% | 76.43 / 75.03 / +1.40 | 92.69 / 90.88 / +1.81 | 82.11 / 82.13 / -0.02 | 451.9 / 452.8 / -0.2% |
-| ss | 11.50 / 11.16 / +3.1% | 76.01 / 74.90 / +1.11 | 90.70 / 89.17 / +1.54 | 81.75 / 81.77 / -0.02 | 451.9 / 452.2 / -0.1% |
-| ff | 20.26 / 19.67 / +3.0% | 74.19 / 72.48 / +1.70 | 92.41 / 90.24 / +2.17 | 82.12 / 82.13 / -0.02 | 451.9 / 453.2 / -0.3% |
-| ss_bcs | 13.62 / 13.21 / +3.1% | 67.43 / 66.33 / +1.09 | 84.38 / 82.72 / +1.66 | 81.75 / 81.77 / -0.02 | 451.9 / 452.2 / -0.1% |
-| ff_hot | 14.14 / 13.75 / +2.8% | 68.21 / 67.00 / +1.21 | 85.17 / 83.43 / +1.74 | 81.20 / 81.22 / -0.02 | 451.9 / 453.1 / -0.3% |
-| sf_hot | 14.02 / 13.64 / +2.8% | 67.31 / 66.16 / +1.15 | 84.55 / 82.84 / +1.71 | 81.61 / 81.64 / -0.03 | 451.9 / 453.5 / -0.3% |
+| tt | 15.69 / 15.27 / +2.8% | 76.43 / 75.11 / +1.32 | 92.69 / 91.06 / +1.63 | 82.11 / 82.01 / +0.10 | 456.7 / 457.7 / -0.2% |
+| ss | 11.50 / 11.18 / +2.9% | 76.01 / 74.98 / +1.03 | 90.70 / 89.32 / +1.38 | 81.75 / 81.63 / +0.12 | 456.8 / 457.1 / -0.1% |
+| ff | 20.26 / 19.71 / +2.8% | 74.19 / 72.56 / +1.63 | 92.41 / 90.43 / +1.98 | 82.12 / 82.02 / +0.10 | 456.6 / 457.9 / -0.3% |
+| ss_bcs | 13.62 / 13.23 / +2.9% | 67.43 / 66.36 / +1.07 | 84.38 / 82.84 / +1.54 | 81.75 / 81.63 / +0.12 | 456.8 / 457.1 / -0.1% |
+| ff_hot | 14.14 / 13.77 / +2.7% | 68.21 / 67.03 / +1.18 | 85.17 / 83.55 / +1.62 | 81.20 / 81.07 / +0.13 | 456.7 / 458.0 / -0.3% |
+| sf_hot | 14.02 / 13.66 / +2.6% | 67.31 / 66.19 / +1.12 | 84.55 / 82.95 / +1.60 | 81.61 / 81.51 / +0.10 | 456.7 / 458.4 / -0.4% |
 
-Each cell reads predicted / extracted / error. The loop model is optimistic by about 3% in GBW and 1 to 2 deg in phase margin everywhere. At schematic level the same point reads 3.2% to 3.4% high in GBW against the loop bench, of which gm1 is 1.3% to 1.6% (tests/test_gmid_walk.py, listed in tests/misses.md), so the extraction itself moves the GBW by under 0.5%. The supply current is predicted as IB + I0 + I5 and misses only the mirrors' channel-length modulation.
+Each cell reads predicted / extracted / error. The loop model is optimistic by about 3% in GBW and 1 to 2 deg in phase margin everywhere. At schematic level the same point reads 2.9% to 3.2% high in GBW against the loop bench, of which gm1 is about 1.6% (tests/test_gmid_walk.py, listed in tests/misses.md), so the extraction itself moves the GBW by under 0.5%. The supply current is predicted as IB + I0 + I5 plus the DAC and misses only the mirrors' channel-length modulation. The walk's DC gain leaves out the DAC's switches on N1 and N2, which cost 0.1 dB.
 
 doc/verify.md sets these and the rest of the walk's predictions (gm1, gm5, the second pole, the zero, the slew rate, the noise and the offset) beside schematic-level simulation with `bugsizer verify`, and beside those of a square-law walk.
 
 ### pre_layout check
 
-The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's HV models that shortens the overlap length (lov, by 10 nm on the NMOS and 24 nm on the PMOS) and, on the PMOS, the charge length (dlq, by 100 nm), because the extraction is expected to add the gate-to-contact capacitance. The design review found that Magic adds little of it back, so the figures after extraction read high (design review R10). `make signoff` therefore runs our own check after `signoff run`: `bugsizer prelayout` reads the netlist that the pex check wrote, sets pre_layout=1 on every MOS instance (224 of them on this block, a count the check prints and refuses to find zero), runs the loop bench at every locked corner with CL 1 pF and 10 pF, and holds the gbw and phase_margin rows to the specification's limits. It fails CI when a figure misses and when the netlist is missing. The 'tool:' row check:pre-layout in signoff/pending records why it stands in.
+The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's HV models that shortens the overlap length (lov, by 10 nm on the NMOS and 24 nm on the PMOS) and, on the PMOS, the charge length (dlq, by 100 nm), because the extraction is expected to add the gate-to-contact capacitance. The design review found that Magic adds little of it back, so the figures after extraction read high (design review R10). `make signoff` therefore runs our own check after `signoff run`: `bugsizer prelayout` reads the netlist that the pex check wrote, sets pre_layout=1 on every MOS instance (272 of them on this block, 48 of them the DAC's units and dummies, a count the check prints and refuses to find zero), runs the loop bench at every locked corner with CL 1 pF and 10 pF, and holds the gbw and phase_margin rows to the specification's limits. It fails CI when a figure misses and when the netlist is missing. The 'tool:' row check:pre-layout in signoff/pending records why it stands in.
 
-`make prelayout` on the sources of commit 343428a printed:
+`make prelayout` (run by `make signoff`) on the sources of commit 90ec39e printed:
 
 | corner | gbw, CL 10 pF (MHz) | phase margin, CL 10 pF (deg) | gbw, CL 1 pF (MHz) | phase margin, CL 1 pF (deg) |
 |---|---|---|---|---|
-| tt | 14.96 | 73.92 | 15.81 | 89.33 |
-| ss | 10.97 | 73.93 | 11.48 | 87.82 |
-| ff | 19.29 | 71.23 | 20.66 | 88.45 |
-| ss_bcs | 12.97 | 65.36 | 13.81 | 81.28 |
-| ff_hot | 13.49 | 65.98 | 14.35 | 81.91 |
-| sf_hot | 13.38 | 65.16 | 14.27 | 81.33 |
+| tt | 15.00 | 74.00 | 15.86 | 89.52 |
+| ss | 11.00 | 74.01 | 11.51 | 88.00 |
+| ff | 19.35 | 71.29 | 20.74 | 88.65 |
+| ss_bcs | 13.00 | 65.38 | 13.85 | 81.41 |
+| ff_hot | 13.52 | 65.99 | 14.40 | 82.05 |
+| sf_hot | 13.41 | 65.17 | 14.31 | 81.46 |
 
-With the flag restored the worst figures are 65.16 deg at sf_hot and 10.97 MHz at ss, 5.2 deg and 9.7% over the limits. The design target of issue 8 (11 MHz) is missed there by 0.3%, and met after extraction with the flag as Magic leaves it.
+With the flag restored the worst figures are 65.17 deg at sf_hot and 11.00 MHz at ss, 5.2 deg and 10.0% over the limits, on 272 MOS instances (the DAC's 48 among them).
 
 ## Gain from the inverting input
 
@@ -215,7 +286,7 @@ doc/crossings.md holds the first pass of the corner-crossing study, on the hand 
 
 ## Sign-off status
 
-CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core and both central cells, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, the stretch rows are met there too, and the gm5_factor fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF OPEN, because offset_sigma and residual_offset have no benches until the trim DAC exists.
+CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core, both central cells and the trim DAC, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, offset_sigma is met over 40 samples at tt, the stretch rows are met at every corner, and the gm5_factor fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF OPEN, because residual_offset has no bench until the trim search exists.
 
 ### CI time
 

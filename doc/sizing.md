@@ -221,7 +221,7 @@ The walk prints four more hypotheses:
 | trim monotonic | least step at 3 sigma at least half an LSB | 0.469 mV against 0.302 mV, code 7 to 8 |
 | trim range | half range at least 4 designed offset sigmas | 4.53 mV against 3.20 mV |
 
-The step from code c to c + 1 moves 2^(k+1) - 1 units between N1 and N2, where k is the bit that rises, so the mid-code step (7 to 8, all 15 units) has the widest spread and is both the greatest and the least step. With a unit of 1.41 um by 3 um (0.317 uA at tt), the walk's point has an LSB of 0.604 mV at tt (0.498 mV at ff, 0.769 mV at ss), and the DAC draws 4.8 uA. These are the figures of `make design` on the sources of the commit that added the DAC.
+The step from code c to c + 1 moves 2^(k+1) - 1 units between N1 and N2, where k is the bit that rises, so the mid-code step (7 to 8, all 15 units) has the widest spread and is both the greatest and the least step. With a unit of 1.41 um by 3 um (0.317 uA at tt), the walk's point has an LSB of 0.604 mV at tt (0.498 mV at ff, 0.769 mV at ss), and the DAC draws 4.8 uA. These are the figures of `make design` on the sources of commit 90ec39e.
 
 ### Predictions against simulation
 
