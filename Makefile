@@ -6,7 +6,7 @@ SQUARE = build/square
 SQUARE_PARAMS = tests/cases/sg13g2_square_law.toml
 
 .PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean \
-	square-params square-point verify invgain-plot
+	square-params square-point verify invgain-plot trim
 
 all: signoff
 
@@ -72,6 +72,10 @@ square-point: $(BUGSIZER)
 verify: netlist square-point
 	$(BUGSIZER) verify $(BUILD) --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
 	$(BUGSIZER) verify $(SQUARE) --corners tt,ss,ff --mc 40 --seed 11 --extracted ''
+
+# The trim search on 40 mismatch samples, on the extracted core when it is newer than the design point
+trim: netlist
+	$(BUGSIZER) trim $(BUILD) --mc 40 --seed 11
 
 invgain-plot: netlist
 	$(VENV)/bin/python doc/plot_invgain.py $(BUILD)/miller.spice doc/miller_invgain.png

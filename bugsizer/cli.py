@@ -130,11 +130,35 @@ def _verify(args):
     return 0
 
 
+def _trim(args):
+    from . import trim
+    found, failures = trim.trim_samples(args.folder, args.mc, seed=args.seed, workers=args.workers,
+                                        extracted=args.extracted)
+    print()
+    print(trim.table(found))
+    limit = trim.residual_limit()
+    if found:
+        worst = max(found, key=lambda sample: abs(sample.trimmed.residual_mv))
+        outside = [sample.seed for sample in found if not sample.trimmed.in_range]
+        print(f"\nworst residual {worst.trimmed.residual_mv:+.4f} mV at sample {worst.seed}"
+              + (f", limit {limit:g} mV" if limit is not None else "")
+              + (f"; past the DAC's range: samples {', '.join(map(str, outside))}" if outside else ""))
+    folder = Path(args.folder)
+    print(f"wrote {trim.write_csv(found, folder / 'trim.csv')}")
+    print(f"wrote {trim.plot(found, folder / 'trim_residuals.png', limit)}")
+    if failures:
+        print(f"trim FAILED: {len(failures)} samples failed", file=sys.stderr)
+        for failure in failures:
+            print(f"  {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _errors():
     """Errors that carry a message for the user rather than a trace."""
     from . import (bench, characterise, hypotheses, kit, loop, mismatch, models, ngspice, prelayout, spec, tables,
-                   verify)
-    return (design.DesignError, verify.VerifyError, kit.KitError, ngspice.NgspiceError, bench.BenchError, loop.LoopError,
+                   trim, verify)
+    return (design.DesignError, verify.VerifyError, trim.TrimError, kit.KitError, ngspice.NgspiceError, bench.BenchError, loop.LoopError,
             hypotheses.RuleError,
             characterise.CharacteriseError, tables.TableError, mismatch.MismatchError,
             spec.SpecError, models.ModelError, prelayout.CheckError, files.LimitsError)
@@ -197,6 +221,16 @@ def main(argv=None):
                          help="extracted netlist used for the benches when newer than the design point "
                               "(default %(default)s; '' for none)")
     command.set_defaults(run=_verify)
+
+    command = commands.add_parser("trim", help="the trim search on mismatch samples of a design point")
+    command.add_argument("folder", help="build folder holding design.toml, such as build/miller")
+    command.add_argument("--mc", type=int, default=40, help="mismatch samples at tt (default 40)")
+    command.add_argument("--seed", type=int, default=11, help="seed of the first sample (default 11)")
+    command.add_argument("--workers", type=int, help="samples searched at once (default: every core)")
+    command.add_argument("--extracted", default=str(EXTRACTED),
+                         help="extracted netlist used when newer than the design point (default %(default)s; '' "
+                              "for none)")
+    command.set_defaults(run=_trim)
 
     args = parser.parse_args(argv)
     try:

@@ -9,7 +9,7 @@ The op-amp uses the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.0 V t
 The machine needs Python 3.11 as `python3`, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs the rest (make and rsync from Debian, the Python packages into .venv) and then runs the two commands below.
 
     make test        # tables and the walk's netlist first, then pytest: design point, netlist, layout, benches, tables, walks, verify
-    make signoff     # tables, the gm/ID walk's design point, netlist, layout, signoff run signoff/miller.toml with its fault, then make prelayout
+    make signoff     # tables, the gm/ID walk's design point, netlist, layout, signoff run signoff/miller.toml with its faults, then make prelayout
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints. The core is extracted with wire resistance, and our own pre_layout check runs after the sign-off run and fails CI when gbw or phase_margin misses its limit there (its 'tool:' row in signoff/pending says why it stands in).
 
@@ -21,9 +21,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml` | specification, process parameters and choices | the printed walk and hypotheses, build/miller/design.toml |
 | `bugsizer size miller --spec specs/miller.toml --model gmid` (`make design`) | specification, the tables of every locked corner, specs/miller-gmid.toml | the printed walk, its hypotheses and predictions at every locked corner, build/miller/design.toml with the inputs' SHA-256 sums |
 | `bugsizer design tests/cases/miller-hand.toml build/miller` (`make hand-point`) | a typed design point | build/miller/design.toml, after checking it |
-| `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice |
-| `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds |
+| `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice, miller_trim.spice |
+| `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds, miller_trim.gds |
 | `bugsizer prelayout build/signoff/miller/netlists/miller.spice` (`make prelayout`) | the core extracted by `signoff run`, the locked limits | the loop bench at every locked corner with the kit's pre_layout=1 restored, the gbw and phase_margin rows held to their limits |
+| `bugsizer trim build/miller --mc 40 [--seed 11]` (outside CI) | a design point, the extracted netlist when it is newer | the trim search on each mismatch sample at tt: untrimmed offset, code and residual per sample, build/miller/trim.csv and a histogram; exit 1 when a sample fails |
 | `bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11` (`make verify`, outside CI) | a design point, the benches | every prediction beside its simulated value and error per corner, the offset sigma over the mismatch samples at tt, build/miller/verify.json, Bode plots and the offset histogram; exit 1 when a run fails |
 | `.venv/bin/python doc/fit_square_law.py build/miller/design.toml build/tables` (`make square-params`) | the walk's design point, the tt tables, the mismatch fits | square-law process parameters of SG13G2 at the walk's bias, tests/cases/sg13g2_square_law.toml |
 | `make hand` (specs/hand/sweep.py) | tests/cases/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
