@@ -154,6 +154,12 @@ def _trim(args):
     return 0
 
 
+def _extracted_option(command):
+    command.add_argument("--extracted", default=str(EXTRACTED),
+                         help="extracted netlist used for the benches when newer than the design point "
+                              "(default %(default)s; '' for none)")
+
+
 def _errors():
     """Errors that carry a message for the user rather than a trace."""
     from . import (bench, characterise, hypotheses, kit, loop, mismatch, models, ngspice, prelayout, spec, tables,
@@ -217,9 +223,7 @@ def main(argv=None):
     command.add_argument("--mc", type=int, default=0, help="mismatch samples of the offset at tt (default 0)")
     command.add_argument("--seed", type=int, default=11, help="seed of the first mismatch sample (default 11)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
-    command.add_argument("--extracted", default=str(EXTRACTED),
-                         help="extracted netlist used for the benches when newer than the design point "
-                              "(default %(default)s; '' for none)")
+    _extracted_option(command)
     command.set_defaults(run=_verify)
 
     command = commands.add_parser("trim", help="the trim search on mismatch samples of a design point")
@@ -227,9 +231,7 @@ def main(argv=None):
     command.add_argument("--mc", type=int, default=40, help="mismatch samples at tt (default 40)")
     command.add_argument("--seed", type=int, default=11, help="seed of the first sample (default 11)")
     command.add_argument("--workers", type=int, help="samples searched at once (default: every core)")
-    command.add_argument("--extracted", default=str(EXTRACTED),
-                         help="extracted netlist used when newer than the design point (default %(default)s; '' "
-                              "for none)")
+    _extracted_option(command)
     command.set_defaults(run=_trim)
 
     args = parser.parse_args(argv)

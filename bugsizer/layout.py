@@ -84,6 +84,11 @@ class Trim:
                     {net: box.transformed(trans) for net, box in self.codes.items()})
 
 
+def _place(cell, drawn, trans):
+    cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    return drawn.moved(trans)
+
+
 def _array(layout, block, mos, counts):
     return write_cell(layout, block, mos, spread(counts, _row_count(block, _unit(layout, block, mos), sum(counts.values()))))
 
@@ -101,8 +106,7 @@ def write_trim(layout, point):
     canvas = Canvas(layout, cell)
 
     def place(drawn, trans):
-        cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
-        return drawn.moved(trans)
+        return _place(cell, drawn, trans)
 
     # PLACEMENT, shared spines in line
     units = place(units, db.Trans(-units.boundary.left, -units.boundary.bottom))
@@ -173,8 +177,7 @@ def write_core(layout, point):
     canvas = Canvas(layout, cell)
 
     def place(drawn, trans):
-        cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
-        return drawn.moved(trans)
+        return _place(cell, drawn, trans)
 
     # PLACEMENT
     # M6 to M8 at the bottom left with M5 above them, OUT spines in line.
@@ -208,9 +211,7 @@ def write_core(layout, point):
     if point.trim:
         trim = write_trim(layout, point)
         column_c = max(pair.boundary.right, mirror.boundary.right) + COLUMN_GAP
-        trans = db.Trans(column_c - trim.boundary.left, -trim.boundary.bottom)
-        cell.insert(db.CellInstArray(trim.cell.cell_index(), trans))
-        trim = trim.moved(trans)
+        trim = place(trim, db.Trans(column_c - trim.boundary.left, -trim.boundary.bottom))
 
     blocks_top = max(driver.boundary.top, mirror.boundary.top, extent.transformed(at).top)
     blocks_right = max(pair.boundary.right, mirror.boundary.right)

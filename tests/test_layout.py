@@ -444,6 +444,11 @@ def test_core_dummies_at_row_ends(core, name):
 def test_core_guard_rings_closed(core, name):
     _, source, cell, _ = core
     _, kind, tap, _ = BLOCKS[name]
+    _check_ring_around_block(source, cell, name, kind, tap)
+
+
+def _check_ring_around_block(source, cell, name, kind, tap):
+    """One closed ring around every unit of a placed block, none out of latch-up reach."""
     child, trans = _block(cell, name)
     ring = _ring(source, child, tap, trans)
     assert ring.count() == 1
@@ -616,15 +621,7 @@ def test_trim_bits_share_the_centre(trimmed):
 def test_trim_guard_rings_closed(trimmed, name):
     _, source, cell, _ = trimmed
     kind, tap = TRIM_BLOCKS[name]
-    child, trans = _block(cell, name)
-    ring = _ring(source, child, tap, trans)
-    assert ring.count() == 1
-    hole = _holes(ring)
-    units = _instances(source, child, kind, trans)
-    assert units
-    for _, _, activ in units:
-        assert _inside(activ, hole)
-    assert _out_of_reach(source, child, kind, tap, trans).is_empty()
+    _check_ring_around_block(source, cell, name, kind, tap)
 
 
 def test_trim_ports_pinned_on_metal(trimmed):

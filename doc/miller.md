@@ -146,7 +146,87 @@ benches/offset.sp is a unity-gain follower with INP at VDD/2 and CL 10 pF. The r
 | schematic, 40 samples (seeds 11 to 50) | 0.602 | `bugsizer verify build/miller --corners tt --mc 40 --seed 11 --extracted ''`, sources of commit 90ec39e before it was committed |
 | extracted, 40 samples (seeds 1 to 40) | 0.623 | `make signoff`, offset_sigma row, sources of commit 90ec39e |
 
-The mean of the 40 extracted samples is 0.343 mV, against the half LSB (0.302 mV) that the reset code adds. The extracted sigma is 22% under the limit of 1 mV. Magic writes each ng=2 unit as two transistors with their own draws, which should read slightly lower than the schematic, but the two runs use different seeds, and over 40 samples a sigma scatters by about 11%, so the two figures can't be told apart. The walk's 0.731 mV reads 15% to 18% high here. Its budget held within 10% of 200 samples at schematic level (tests/test_gmid_walk.py, 0.751 mV against 0.782 mV on the earlier point), so 40 samples are too few to judge the prediction.
+The mean of the 40 extracted samples is 0.343 mV, against the half LSB (0.302 mV) that the reset code adds. The extracted sigma is 22% under the limit of 1 mV. Magic writes each ng=2 unit as two transistors with their own draws, which should read slightly lower than the schematic, but the two runs use different seeds, and over 40 samples a sigma scatters by about 11%, so the two figures can't be told apart. The walk's 0.731 mV reads 15% to 18% high here. Its budget held within 10% of 200 samples at schematic level (tests/test_gmid_walk.py, 0.751 mV against 0.782 mV on the earlier point), so 40 samples are too few to judge the prediction. Over 200 extracted samples (section Yield of the trim) the sigma reads 0.769 mV, 5% over the walk's figure and 23% under the limit.
+
+### Trim search
+
+The trim search (bugsizer/trim.py) is a Python function that takes a measurement of the offset at a code and returns the code. It is successive approximation from the MSB: a bit is kept while the offset with it set still lies below zero, because the offset rises with the code (the DAC's sign, bugsizer/dac.py). It then measures both neighbours of the result and keeps the code of least magnitude, so a step that is not exactly one LSB costs at most that step. A sample whose end code is left more than half a step past zero is reported as out of range. Each measurement is a deck of its own: the follower of the offset bench, the register reset until 0.2 us and loaded with the code by a clock edge at 0.5 us, and OUT minus INP read 2 us after the edge. A sample keeps its mismatch across its measurements, because every deck of the sample runs with the same seed. A search takes 4 to 7 measurements.
+
+`bugsizer trim build/miller --mc 40 --seed 11` (`make trim`, outside CI) runs the search on mismatch samples at tt, on the extracted core when it is newer than the design point, and prints each sample's untrimmed offset, code and residual. It writes build/miller/trim.csv and a histogram, and exits 1 when a sample fails.
+
+The trim bench of `signoff` is a command bench (`.venv/bin/python -m bugsizer.trim`) that builds the same decks from the header and netlist that `signoff` gives it, and prints trim.residual_mv for its sample. `signoff run signoff/miller.toml` on the working tree that became commit e67330b (it differed only in the Makefile's trim target and the README) judged residual_offset on the rc-extracted core:
+
+| sample | untrimmed (mV) | code | residual (mV) |
+|---|---|---|---|
+| 1 | +0.6226 | 0111 | 0.0081 |
+| 2 | +0.7034 | 0111 | 0.0799 |
+| 3 | +0.8232 | 0111 | 0.2549 |
+| 4 | +0.2004 | 1000 | 0.2004 |
+| 5 | +1.3905 | 0110 | 0.1494 |
+| 6 | +0.9967 | 0110 | 0.2848 |
+| 7 | +1.7059 | 0101 | 0.1709 |
+| 8 | +0.7832 | 0111 | 0.1239 |
+| 9 | +0.0174 | 1000 | 0.0174 |
+| 10 | +0.5850 | 0111 | 0.0199 |
+| 11 | +0.7240 | 0111 | 0.0613 |
+| 12 | -0.5167 | 1001 | 0.0975 |
+| 13 | +0.4713 | 0111 | 0.1380 |
+| 14 | +0.8923 | 0111 | 0.2621 |
+| 15 | -0.0732 | 1000 | 0.0732 |
+| 16 | +0.6861 | 0111 | 0.1028 |
+| 17 | -0.0248 | 1000 | 0.0248 |
+| 18 | +0.7257 | 0111 | 0.0821 |
+| 19 | -0.1965 | 1000 | 0.1965 |
+| 20 | -0.4885 | 1001 | 0.1358 |
+| 21 | +0.1758 | 1000 | 0.1758 |
+| 22 | -0.6570 | 1001 | 0.0337 |
+| 23 | +0.6884 | 0111 | 0.1101 |
+| 24 | -0.4856 | 1001 | 0.1418 |
+| 25 | +0.3394 | 1000 | 0.3394 |
+| 26 | +0.5010 | 0111 | 0.1279 |
+| 27 | +0.3928 | 0111 | 0.2309 |
+| 28 | +0.1620 | 1000 | 0.1620 |
+| 29 | +1.0519 | 0110 | 0.2098 |
+| 30 | -0.4340 | 1001 | 0.1964 |
+| 31 | -0.6444 | 1001 | 0.0300 |
+| 32 | +0.7865 | 0111 | 0.1756 |
+| 33 | -0.3917 | 1001 | 0.2274 |
+| 34 | -1.2522 | 1010 | 0.0085 |
+| 35 | +0.8347 | 0111 | 0.2270 |
+| 36 | +1.0028 | 0110 | 0.2955 |
+| 37 | +0.1784 | 1000 | 0.1784 |
+| 38 | +0.7680 | 0111 | 0.1546 |
+| 39 | +0.2237 | 1000 | 0.2237 |
+| 40 | +0.4361 | 0111 | 0.1576 |
+
+The worst residual is 0.339 mV (sample 25), 0.161 mV inside the limit of 0.5 mV, and the mean magnitude is 0.147 mV. Sample 25 stays at code 1000 with +0.339 mV, because its step from 0111 to 1000, where all 15 units move, is 0.68 mV (12% over the LSB, inside the walk's 3-sigma step of 0.738 mV). The untrimmed offsets agree with the offset bench's readings of the same samples within 0.00001 mV, so the code loaded by the clock edge gives what the reset gives.
+
+The 40 samples took 184 ngspice runs, 99 s of wall time and 17.6 s a sample with every core of the machine shared with a clean-clone CI run; the whole spec check took 177 s.
+
+tests/test_trim.py holds the search on tables of offsets by code without ngspice: a monotonic DAC with the offset on either side of zero, a falling DAC with its sign, an offset just past each end of the range (out of range) and just inside it, a step at mid-code that falls or is short or long, the nearer of two codes in either order, and a missing or garbled measurement, which fails. On the core it checks that one seed gives the same offset in two runs and another seed a different one, and it compares the bench at one sample with a sweep of all 16 codes of the same sample (the code found is the best one or within the largest step of it, and every measurement equals the sweep's).
+
+The trim_sign fault (tests/faults/trim_sign.patch) inverts the sign in the search, so the search walks away from zero. Its `[[fault]]` entry must fail spec:residual_offset. In the same run it was caught with residuals from 3.74 mV to 5.57 mV on all 40 samples.
+
+Not checked: glitches while the code changes, since each measurement loads the register once and reads 2 us later, and the register as a circuit, which is not part of the block.
+
+### Yield of the trim
+
+![trim yield](miller_trim_yield.png)
+
+A yield study outside CI ran `.venv/bin/bugsizer trim build/miller --mc 200 --seed 101 --workers 4 --extracted build/yield/miller_extracted.spice` on the working tree that became commit e67330b, with a copy of the rc-extracted core of the run above (`signoff run` empties its folder). It took 903 ngspice runs and 13 minutes on four workers, beside a CI run. The picture is its histogram (build/miller/trim_residuals.png, copied).
+
+| figure | 200 samples at tt, seeds 101 to 300 |
+|---|---|
+| untrimmed sigma, reset code 1000 | 0.769 mV (walk's prediction 0.731 mV) |
+| untrimmed mean | 0.309 mV (half an LSB is 0.302 mV) |
+| untrimmed range | -1.67 mV to 2.24 mV |
+| codes found | 0100 to 1011, none at an end |
+| residual, worst | 0.321 mV (sample 138, at code 1000), 0.179 mV inside the limit |
+| residual, median and 90th percentile | 0.167 mV and 0.288 mV |
+| residuals over half an LSB (0.302 mV) | 13 of 200 |
+| residuals over 0.5 mV | none |
+
+Every one of the 200 samples meets the residual_offset limit, and none came near the end of the DAC's range, which covers plus or minus 4.5 mV against the largest untrimmed 2.24 mV. Over 200 samples the untrimmed sigma reads 0.769 mV, 5% over the walk's prediction, where the 40 samples of the offset row read 0.623 mV. The 40-sample figure is the low one of the two.
 
 ## Benches
 
@@ -202,15 +282,17 @@ The slew rate of the falling edge is I0/CC, because M5 can sink far more than th
 | dc_gain (dB) | at least 66 | 82.01 | 81.63 | 82.02 | 81.63 | 81.07 | 81.51 |
 | supply_current (uA) | at most 500 | 457.7 | 457.1 | 457.9 | 457.1 | 458.0 | 458.4 |
 | offset_sigma (mV), 40 samples | at most 1 | 0.623 | | | | | |
+| residual_offset (mV), worst of 40 samples | at most 0.5 | 0.339 | | | | | |
 
-Every row of the five is met at every corner where it is judged. The binding figures and where their margin went:
+Every row of the six is met at every corner where it is judged. residual_offset is from the run of section Trim search, on the same block. The binding figures and where their margin went:
 
 - GBW, 11.18 MHz at ss (11.8% over). The walk aims 15% over the limit at ss with CC at wcs, its loop model reads 2.9% high there, and pre_layout=0 hides a further 1.6% (below).
 - Phase margin, 66.19 deg at sf_hot with 10 pF (6.2 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest. pre_layout=0 hides 1.0 deg of it.
 - DC gain, 81.07 dB at ff_hot (15.1 dB over), and the supply current, 458.4 uA at sf_hot (41.6 uA under, 4.8 uA of it the trim DAC).
-- Offset sigma, 0.623 mV over 40 samples at tt (0.377 mV under), section Offset at the reset code.
+- Offset sigma, 0.623 mV over 40 samples at tt (0.377 mV under), section Offset at the reset code. Over 200 samples it reads 0.769 mV, still 0.231 mV under.
+- Residual offset, 0.339 mV on the worst of 40 samples (0.161 mV under). Half an LSB (0.302 mV) is the floor of an ideal DAC, and the rest is the mismatch of the mid-code step.
 
-The DAC moved the loop figures by under 0.2 deg and 0.2% from the block without it (commit 343428a), and the DC gain by 0.15 dB, because its switches add their drain capacitance and output conductance to N1 and N2. residual_offset waits for the trim search.
+The DAC moved the loop figures by under 0.2 deg and 0.2% from the block without it (commit 343428a), and the DC gain by 0.15 dB, because its switches add their drain capacitance and output conductance to N1 and N2.
 
 The stretch rows gate nothing. After extraction they read as follows, from the run named below.
 
@@ -286,7 +368,7 @@ doc/crossings.md holds the first pass of the corner-crossing study, on the hand 
 
 ## Sign-off status
 
-CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core, both central cells and the trim DAC, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, offset_sigma is met over 40 samples at tt, the stretch rows are met at every corner, and the gm5_factor fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF OPEN, because residual_offset has no bench until the trim search exists.
+CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core, both central cells and the trim DAC, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, offset_sigma is met over 40 samples at tt, the stretch rows are met at every corner, the gm5_factor fault is caught, the trim bench meets residual_offset, and the trim_sign fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF PASS. signoff/pending still lists the project's own open items (three layout faults, three layout checks of our own, four views, two studies, the 'tool:' row of the pre_layout check and the next release's blocks), so no release is cut.
 
 ### CI time
 
