@@ -19,7 +19,7 @@ class TrimError(ValueError):
 class Trimmed:
     code: int
     residual_mv: float
-    in_range: bool             # False when the best code is an end code and the offset lies past it
+    in_range: bool             # False when an end code leaves over half its last step past zero
     measured: dict             # code to the offset read there (mV)
 
 

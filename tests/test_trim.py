@@ -99,7 +99,7 @@ def test_missing_or_garbled_measurement_fails(bad):
 
 # DECK AND READING
 def test_deck_loads_the_code_on_the_data_pins():
-    text = trim.deck(0b1010, ".include header.spice", Path("/tmp/cells.spice"))
+    text = trim.deck(0b1010, ".include header.spice", Path("cells.spice"))
     assert "vd0 d0 0 {0*vdd}" in text and "vd1 d1 0 {1*vdd}" in text
     assert "vd2 d2 0 {0*vdd}" in text and "vd3 d3 0 {1*vdd}" in text
     assert "xreg clk reset d0 d1 d2 d3 trim0 trim1 trim2 trim3 trim_register" in text
