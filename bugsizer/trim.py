@@ -138,12 +138,11 @@ class Sample:
 
 
 def mismatch_header(seed):
-    """Models with the kit's mismatch at tt, the seed and the register, for our own runs."""
+    """verify's mismatch header with the register, for our own runs, and the supply and reference at tt."""
+    from . import verify
     from .files import locked_corners
     table = locked_corners()["tt"]
-    _, res, cap = ngspice.sections("tt")
-    return (f".lib cornerMOShv.lib mos_tt_mismatch\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-            f".temp {table['temp']}\n.option seed={seed}\n.include {REGISTER}\n"), table["vdd"], table["params"]["ibias"]
+    return verify.mismatch_header(seed) + f".include {REGISTER}\n", table["vdd"], table["params"]["ibias"]
 
 
 def trim_sample(netlist, seed, folder):

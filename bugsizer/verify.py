@@ -196,12 +196,18 @@ def transimpedance_deck(netlist_path, corner):
             "echo transimpedance_done = 1\n.endc\n.end\n")
 
 
-def offset_deck(netlist_path, seed):
+def mismatch_header(seed):
+    """Models with the kit's mismatch at tt, its temperature and the seed of one sample."""
     table = locked_corners()["tt"]
     _, res, cap = ngspice.sections("tt")
-    return (f"* verify: offset of mismatch sample {seed} at tt\n"
-            f".lib cornerMOShv.lib {MISMATCH_SECTION}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-            f".temp {table['temp']}\n.option seed={seed}\n.include {Path(netlist_path).resolve()}\n"
+    return (f".lib cornerMOShv.lib {MISMATCH_SECTION}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
+            f".temp {table['temp']}\n.option seed={seed}\n")
+
+
+def offset_deck(netlist_path, seed):
+    table = locked_corners()["tt"]
+    return (f"* verify: offset of mismatch sample {seed} at tt\n" + mismatch_header(seed)
+            + f".include {Path(netlist_path).resolve()}\n"
             f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\nvin inp 0 {table['vdd'] / 2}\n"
             "xdut inp out out ibias vdd 0 0 0 0 vdd miller\n"
             ".control\nop\nlet vos_mv = 1000*(v(out) - v(inp))\nprint vos_mv\n"
