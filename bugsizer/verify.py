@@ -25,6 +25,11 @@ FIT_POINTS = 200   # fewest points of the response in the band
 FIT_DB = 1.0       # largest misfit of the magnitude, dB
 FIT_DEG = 5.0      # largest misfit of the phase, deg
 
+# NODE FIT
+NODE_FIT = 0.05    # largest misfit of the admittance over the decade around its -3 dB point
+NODE_POINTS = 20   # fewest points of the response in that decade
+ROUNDING = 1e-9    # relative, so that a band edge on a grid point of the sweep counts as inside
+
 
 class VerifyError(RuntimeError):
     """A design point or a run that verify can't use, with the reason."""
@@ -48,6 +53,7 @@ QUANTITIES = (
     Quantity("dc_gain_db", "DC gain", "dB", True),
     Quantity("second_pole_mhz", "second pole", "MHz", False),
     Quantity("zero_mhz", "zero (negative in the left half-plane)", "MHz", False),
+    Quantity("mirror_pole_mhz", "mirror pole", "MHz", False),
     Quantity("idd_ua", "supply current", "uA", False),
     Quantity("sr_vus", "slew rate, CL 10 pF", "V/us", False),
     Quantity("vn_1mhz_nv", "input noise at 1 MHz", "nV/rtHz", False),
@@ -164,6 +170,108 @@ def read_bode(path):
     if data.shape[1] != 4 or len(data) < 2:
         raise VerifyError(f"{path}: expected four columns (frequency, dB, frequency, deg)")
     return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
+
+
+# MIRROR NODE
+@dataclass(frozen=True)
+class NodePole:
+    conductance: float  # S
+    capacitance: float  # F
+    pole_hz: float
+    misfit: float       # largest |fitted / simulated admittance - 1| in the band
+
+
+def node_pole(frequencies, impedance):
+    """Conductance, capacitance and pole of a node from its driving-point impedance.
+
+    The admittance is fitted with g + j 2 pi f C over the decade centred on the first point where
+    the impedance lies 3 dB under its value at the lowest frequency, each point weighted by the
+    inverse of its own magnitude.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.shape != impedance.shape or frequencies.ndim != 1:
+        raise VerifyError("the frequencies and the impedance differ in shape")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))) or np.any(impedance == 0):
+        raise VerifyError("the impedance holds a value that is not a finite, nonzero number")
+    if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise VerifyError("the frequencies must be positive and rising")
+
+    # DECADE AROUND -3 DB
+    magnitude = np.abs(impedance)
+    below = np.flatnonzero(magnitude < magnitude[0] / math.sqrt(2))
+    if below.size == 0:
+        raise VerifyError(f"the impedance never falls 3 dB under its value at {frequencies[0]:g} Hz "
+                          f"up to {frequencies[-1]:g} Hz")
+    corner = frequencies[below[0]]
+    # a decade under the pole the impedance lies within 0.5% of its DC value
+    if corner / 10 < frequencies[0] * (1 - ROUNDING):
+        raise VerifyError(f"the sweep starts at {frequencies[0]:g} Hz, less than a decade under the -3 dB point "
+                          f"at {corner:.4g} Hz")
+    low, high = corner / math.sqrt(10), corner * math.sqrt(10)
+    if high > frequencies[-1] * (1 + ROUNDING):
+        raise VerifyError(f"the decade around the -3 dB point at {corner:.4g} Hz runs past the sweep's end at "
+                          f"{frequencies[-1]:g} Hz")
+    band = (frequencies >= low * (1 - ROUNDING)) & (frequencies <= high * (1 + ROUNDING))
+    if band.sum() < NODE_POINTS:
+        raise VerifyError(f"the decade around {corner:.4g} Hz holds {band.sum()} points, fewer than {NODE_POINTS}")
+
+    # ONE-POLE FIT
+    admittance = 1 / impedance[band]
+    omega = 2 * math.pi * frequencies[band]
+    rows = np.column_stack([1 / admittance, 1j * omega / admittance])
+    target = np.concatenate([np.ones(len(omega)), np.zeros(len(omega))])
+    (conductance, capacitance), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]), target, rcond=None)
+    if not (conductance > 0 and capacitance > 0):
+        raise VerifyError(f"the one-pole fit gives {conductance:.4g} S and {capacitance:.4g} F, not both positive")
+    misfit = np.abs((conductance + 1j * omega * capacitance) / admittance - 1).max()
+    return NodePole(conductance=float(conductance), capacitance=float(capacitance),
+                    pole_hz=float(conductance / (2 * math.pi * capacitance)), misfit=float(misfit))
+
+
+def checked_node(found):
+    if found.misfit > NODE_FIT:
+        raise VerifyError(f"the one-pole fit misses the node's admittance by {found.misfit:.1%} (at most "
+                          f"{NODE_FIT:.0%})")
+    return found
+
+
+def read_impedance(path):
+    """Frequency and complex impedance from a wrdata file of its real and imaginary parts."""
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise VerifyError(f"{path}: {failure}") from None
+    if data.shape[1] != 4 or len(data) < 2 or not np.array_equal(data[:, 0], data[:, 2]):
+        raise VerifyError(f"{path}: expected four columns (frequency, real part, frequency, imaginary part)")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def mirror_deck(netlist_path, corner):
+    """A current into N1 with the loop closed at DC only and N2 held at AC ground.
+
+    N2 is held so that the node carries every capacitance to AC ground, as the loop model's cm does.
+    With N2 free, Cgd4 couples the high-gain node N2 back into N1, and N1 is then not a single pole.
+    """
+    table = locked_corners()[corner]
+    return (f"* verify: mirror node N1 at {corner}\n" + ngspice.corner_header(corner)
+            + f".include {Path(netlist_path).resolve()}\n"
+            f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\n"
+            f"vin inp 0 dc {table['vdd'] / 2}\nxdut inp inn out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
+            "rf out inn 1g\ncf inn 0 1\nchold xdut.n2 0 1\niinject 0 xdut.n1 dc 0 ac 1\n"
+            ".control\nac dec 40 1k 10g\nlet zn1 = v(xdut.n1)\nwrdata mirror.txt real(zn1) imag(zn1)\n"
+            "echo mirror_done = 1\n.endc\n.end\n")
+
+
+def mirror_pole(netlist_path, corner, folder):
+    """The pole of N1 at a corner, fitted from one run in its own folder."""
+    folder = Path(folder)
+    log = ngspice.run(mirror_deck(netlist_path, corner), folder, name="mirror")
+    need(ngspice.figures(log), ("mirror_done",), f"the mirror run at {corner}")
+    return checked_node(node_pole(*read_impedance(folder / "mirror.txt")))
 
 
 # DECKS
@@ -287,8 +395,12 @@ def jobs_for(point, schematic, used, corner, folder):
                          "feedthrough_hz": found.feedthrough_hz, "misfit_db": found.misfit_db,
                          "misfit_deg": found.misfit_deg}}
 
+    def mirror():
+        return {"mirror_pole_mhz": mirror_pole(used, corner, here / "mirror").pole_hz / 1e6}
+
     return {"loop, CL 10 pF": loop("10p", ""), "loop, CL 1 pF": loop("1p", "_1p"), "open loop": openloop,
-            "supply": supply, "slew": slew, "noise": noise, "operating point": operating, "poles": poles}
+            "supply": supply, "slew": slew, "noise": noise, "operating point": operating, "poles": poles,
+            "mirror": mirror}
 
 
 def predictions_for(point, corner):
