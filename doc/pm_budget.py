@@ -244,7 +244,8 @@ def device_sums(operating):
         for key, value in (("gm", values["gm"]), ("gds", values["gds"]),
                            ("cgg", values["cgg"] + values["cgsol"] + values["cgdol"] + values["lp_cgbov"]),
                            ("cgs", values["cgs"] + values["cgsol"]), ("cgd", values["cgd"] + values["cgdol"]),
-                           ("cdg", values["cdg"] + values["cgdol"])):
+                           ("cdg", values["cdg"] + values["cgdol"]),
+                           ("cdd", values["cdd"] + values["cgdol"] + values["cjd"])):
             total[key] = total.get(key, 0.0) + value
     return sums
 
@@ -304,19 +305,20 @@ def walk_model(folder):
 
 def model_elements(point, model, sizes, corner):
     predicted = point.predictions[corner]
-    parts = corners.elements(model.bias(sizes, corner), predicted["cc_pf"] * 1e-12, predicted["rc_ohm"])
+    found = model.bias(sizes, corner)
+    parts = corners.elements(found, predicted["cc_pf"] * 1e-12, predicted["rc_ohm"])
     pole = loop.figures(parts, LOADS["10p"]).mirror_pole_hz / 1e6
     if abs(pole / predicted["mirror_pole_mhz"] - 1) > 1e-4:
         raise SystemExit(f"the model's mirror pole at {corner} is {pole:.4f} MHz, not the point's "
                          f"{predicted['mirror_pole_mhz']} MHz: the point was sized from other tables")
-    return parts
+    return parts, found
 
 
 # BUDGET
 def budget(folder, corner, point, model, sizes):
     netlist = Path(folder) / "miller.spice"
     runs = Path(folder) / "budget" / corner
-    parts = model_elements(point, model, sizes, corner)
+    parts, found = model_elements(point, model, sizes, corner)
     devices = instances(netlist)
     operating = operating_point(netlist, corner, devices, runs / "operating")
     simulated = operating_elements(operating, parts.cc, parts.rc)
@@ -326,6 +328,13 @@ def budget(folder, corner, point, model, sizes):
           f"{parts.gm3 / (2 * math.pi * parts.cm) / 1e6:.2f} MHz; fitted g {node.conductance * 1e3:.4f} mS, "
           f"C {node.capacitance * 1e15:.1f} fF, pole {node.pole_hz / 1e6:.2f} MHz, misfit {node.misfit:.2%}; "
           f"loop model's formula on the operating point cm {simulated.cm * 1e15:.1f} fF\n")
+
+    sums = device_sums(operating)
+    print("| device capacitance on N1 (fF) | tables | operating point |\n|---|---|---|")
+    for name, key in (("M1", "cdd"), ("M3", "cgg"), ("M3", "cdd"), ("M3", "cgd"), ("M3", "cdg"), ("M4", "cgg")):
+        table = f"{found[name].capacitance(key) * 1e15:.1f}" if key != "cdg" else "none"
+        print(f"| {key}{name[1]} | {table} | {sums[name.lower()][key] * 1e15:.1f} |")
+    print()
 
     print("| element | model | operating point | model / operating point |\n|---|---|---|---|")
     for field in fields(loop.Elements):
