@@ -327,6 +327,7 @@ def budget(folder, corner, point, model, sizes):
     print(f"Mirror node: modelled gm3 {parts.gm3 * 1e3:.4f} mS, cm {parts.cm * 1e15:.1f} fF, pole "
           f"{parts.gm3 / (2 * math.pi * parts.cm) / 1e6:.2f} MHz; fitted g {node.conductance * 1e3:.4f} mS, "
           f"C {node.capacitance * 1e15:.1f} fF, pole {node.pole_hz / 1e6:.2f} MHz, misfit {node.misfit:.2%}; "
+          f"operating point of every device on N1 {node_capacitance(devices, operating, 'xdut.n1') * 1e15:.1f} fF; "
           f"loop model's formula on the operating point cm {simulated.cm * 1e15:.1f} fF\n")
 
     sums = device_sums(operating)
