@@ -8,6 +8,7 @@
 | GBW, phase margin, CL 1 pF and 10 pF | loop bench | loop model at the corner | gm1/(2 pi CC), 90 deg less the second pole's lag (CL 10 pF only) |
 | DC gain | open-loop bench | loop model | none |
 | second pole, zero | rational fit to the transimpedance from N2 to OUT | closed forms of the loop model | gm5/(2 pi CL), no zero with RC = 1/gm5 |
+| mirror pole | one-pole fit to the impedance of N1 with N2 held | gm3/(2 pi cm) | none |
 | supply current | supply bench | IB + I0 + I5 | IB + I0 + I5 |
 | slew rate, CL 10 pF | slew bench, the smaller edge | I0/CC with CC at the corner | I0/CC |
 | input noise at 1 MHz | noise bench | drain noise of M1 to M4 from the tables, thermal and flicker | 8kT/3 gm and the flicker coefficient |
@@ -78,7 +79,96 @@ After `make signoff`, the extracted netlist is newer than the design point, and 
 
 ## What the gm/ID walk still gets wrong
 
-- GBW 3% high at every corner. gm1 is 1.4% high, and the rest lies in the loop model's capacitances (tests/misses.md).
-- The phase margin 0.5 to 2.1 deg high, most at ff with CL 1 pF.
+- GBW 3% high at every corner. gm1 is 1.4% high, and the bias line, which the loop model leaves out, takes another 2% (see The mirror node and the phase margin below).
+- The phase margin 0.5 to 2.1 deg high, most at ff with CL 1 pF. The gate of M1 in the follower accounts for it, and the mirror node for almost none (see below).
 - The second pole 5% to 7% low and the zero 11% to 12% too far out. The closed forms leave Cgd5 and the RC pole out. On the small-signal core of tests/test_verify.py the textbook second pole is 8% under the exact root, the same sense.
 - The slew rate 14% to 16% high. The falling edge reads 13.6 V/us at tt, near I0/CC (13.2 V/us), and the rising edge 11.2 V/us. While OUT rises, the bias line moves with it through the overlap capacitance of M6, and M7 loses about 10 uA of I0 (tests/test_stretch_benches.py). The rest of the shortfall is not explained yet. The stretch row slew_rate is met with twice its limit all the same.
+
+## The mirror node and the phase margin
+
+The loop model carries the mirror node N1 as gm3 beside cm = cgg3 + cdd3 - 2 cgd3 + cgg4 + cdd1, which puts the mirror pole at gm3/(2 pi cm) and the doublet's zero at twice it. verify measures that node on its own. It injects an AC current into N1 with the loop closed at DC only, holds N2 at AC ground with 1 F so that every capacitance on N1 goes to ground as in cm, and fits g + sC to the admittance over the decade centred on the -3 dB point. The fit must match within 5%. tests/test_mirror_pole.py checks it on N1 of tests/cases/small_signal_miller.spice (within 1%) and adds a second path, the sum over every device with a terminal on N1 of its operating-point capacitances. PSP gives the charge derivatives cxy = -dQx/dVy, which are not reciprocal, so the sum takes the block of the terminals on N1 with those signs and adds each overlap and junction once. N2 must be held, because with N2 free Cgd4 couples the high-gain node N2 back into N1, and N1 is no longer a single pole.
+
+The walk's point of specs/miller.toml was made by `bugsizer size miller --spec specs/miller.toml --model gmid --out build/miller` and `bugsizer netlist build/miller` on the sources of commit 1c6db22. The figures below come from `bugsizer verify build/miller --corners tt,sf_hot --extracted ''` and `python doc/pm_budget.py build/miller --corners tt,sf_hot` on commit a0f66ae, at schematic level.
+
+| quantity | tt | sf_hot |
+|---|---|---|
+| gm3, loop model (mS) | 0.5943 | 0.4880 |
+| cm, loop model (fF) | 1054.0 | 1020.8 |
+| mirror pole, loop model (MHz) | 89.73 | 76.09 |
+| g of N1, fit (mS) | 0.6087 | 0.5008 |
+| C of N1, fit (fF) | 866.1 | 843.3 |
+| mirror pole, fit (MHz) | 111.9 | 94.52 |
+| misfit of the fit | 1.05% | 0.98% |
+| C of N1, operating point of every device on it (fF) | 862.1 | 838.8 |
+| cm by the loop model's formula on the operating point (fF) | 993.4 | 960.7 |
+
+The fit and the operating point's sum agree within 0.5%. The loop model's pole is 20% under the simulated one at both corners, and cm is 22% over the fitted C. Two terms make up most of the 188 fF at tt:
+
+- The charge partition of the diode M3 (133 fF). With gate and drain tied, the node's capacitance is cgg3 + cdd3 - cgd3 - cdg3. In saturation cgd3 is little more than the overlap (23.9 fF for the four units at tt), while cdg3, which carries the drain's share of the channel charge, is 156.8 fF. The formula subtracts cgd3 twice and so keeps the difference in cm.
+- The tables' capacitances (61 fF). They are characterised with one finger, where the drain junction is not shared. The drain of M1 reads 127.8 fF from the tables against 92.9 fF for the drawn units of two fingers. cgg3 and cgg4 read 2% high, and cgd3 4.4 fF high, which is the size of the NMOS gate-drain fringe that the kit's model divides by the number of fingers.
+
+The trim DAC's switches add 1.6 fF to N1.
+
+tests/test_mirror_pole.py holds the loop model's pole within 30% of the fitted one at tt and sf_hot. That bound passes the present 20% and fails a factor of 2 either way or a dropped gate of M3 or M4, each of which would lift the model's pole to 1.44 times the simulated one. A dropped drain of M1 would move the model to 9% under the simulated pole. The same test at 10% is a strict miss in tests/misses.md, so it fails on that change too.
+
+### Phase margin, term by term
+
+The partition is not the whole story of the mirror. The same charge that makes cdg3 differ from cgd3 delays the drain current of M4, which is (gm4 - s cdg4) v(N1) with cdg4 near cdg3. To first order the two cancel in the phase of the mirror path. Putting the fitted node alone into the loop model (cm = C and gm3 = g - g1) raises its phase margin by 0.84 deg at CL 10 pF and 0.94 deg at CL 1 pF, away from the bench.
+
+To find where the error lies, doc/pm_budget.py builds a nodal model of every device of the core at the follower's operating point, with all sixteen charge derivatives, overlaps, junctions, gm, gds and gmb of each MOS instance, CC and RC at their corner values, and the loop bench's Middlebrook probe between INN and OUT. It reads the bench's phase margin within 0.06 deg and its GBW within 0.03% at both corners and loads. The script then takes the terms that the loop model leaves out away one at a time, in the order of the table, and what is left matches loop.figures with the loop model's formulas evaluated on the operating point to 0.05 deg. Last, each element is set to the tables' value in place of the operating point's through dataclasses.replace, which ends at the walk's prediction.
+
+Each cell is the rise of the phase margin (deg) when that term is taken out of the nodal model, or when the element is set to the tables' value. The cells add up to the loop model's error against the bench.
+
+| term | tt, 10 pF | tt, 1 pF | sf_hot, 10 pF | sf_hot, 1 pF |
+|---|---|---|---|---|
+| nodal model against the bench | +0.06 | +0.05 | +0.06 | +0.05 |
+| trim DAC on N1 and N2 | -0.00 | -0.06 | +0.02 | -0.04 |
+| bias line, IBIAS moved from OUT through Cgd6 | -0.34 | +0.29 | -0.58 | +0.09 |
+| capacitance at the pair's tail | -0.17 | -0.24 | -0.14 | -0.23 |
+| gate of M1 loading OUT through INN | +0.93 | +1.18 | +0.91 | +1.26 |
+| transcapacitance cdg1 from INN into N1 | +0.60 | +0.64 | +0.57 | +0.61 |
+| overlap Cgd1 from INN into N1 | +0.29 | +0.31 | +0.31 | +0.33 |
+| partition of the diode M3 (cdg3 against cgd3) | -0.56 | -0.62 | -0.54 | -0.61 |
+| transcapacitance cdg4 from N1 into N2 | +0.60 | +0.65 | +0.60 | +0.65 |
+| Cgd4 between N1 and N2 | +0.18 | +0.16 | +0.19 | +0.17 |
+| transcapacitance cdg5 against cgd5 | +0.05 | +0.01 | +0.07 | +0.01 |
+| conductances and the pair's unequal halves | +0.02 | +0.01 | +0.05 | +0.02 |
+| gm1 from the tables (+1.6%) | -0.17 | +0.05 | -0.25 | -0.06 |
+| gm3 from the tables (-1.1%) | -0.04 | -0.05 | -0.05 | -0.06 |
+| cm from the tables (+6.1%) | -0.26 | -0.29 | -0.26 | -0.30 |
+| gm5 from the tables (-0.6%) | -0.18 | -0.12 | -0.21 | -0.14 |
+| C1 from the tables (+13%) | -0.22 | -0.14 | -0.24 | -0.15 |
+| C2 from the tables (+45%) | -0.10 | -0.13 | -0.10 | -0.14 |
+| Cgd5 from the tables (+35%) | -0.05 | -0.08 | -0.03 | -0.06 |
+| g1, g2 and go from the tables | 0.00 | 0.00 | 0.00 | 0.00 |
+| loop model against the bench | +0.62 | +1.62 | +0.35 | +1.42 |
+
+The percentages are the tables' values over the operating point's at tt. A term's share depends on the order where two terms act on the same node, as cdg4 and Cgd4 do.
+
+What we read from it:
+
+- The mirror node accounts for -0.06 deg to -0.15 deg, so it is not the cause on this point. The partition in cm, cdg4 and Cgd4 nearly cancel, and the tables' cm takes 0.26 deg to 0.30 deg off.
+- The gate side of M1 accounts for +1.8 deg to +2.2 deg. In the follower INN is OUT, and the gates of M1 load it with cgg1 - cgs1/2 (385 fF at tt), because the tail follows half the input. That is 38% more load than CL at 1 pF, which is why the error grows at the lighter load. cdg1 and the overlap Cgd1 feed INN forward into N1 and add lag in the mirror half.
+- The tables' capacitances of the second stage (C1, C2, Cgd5 with gm5) take 0.47 deg to 0.58 deg off and hide part of the error.
+- The bias line moves the GBW most. OUT drives IBIAS through Cgd6 of 31 units (68 fF), and IBIAS, which carries 2.1 pF, moves M6 with it. Holding IBIAS raises the GBW by 2.2% at tt and CL 10 pF, and gm1 from the tables adds 1.5%.
+
+### A loop model with these terms
+
+We did not change the loop model. The following terms, evaluated from the operating point, put loop.figures' structure within 0.33 deg and 0.6% of the bench at tt and sf_hot and both loads, against +1.6 deg and 3% today:
+
+- cm = cgg3 + cdd3 - cgd3 - cdg3 + cgg4 + cdd1, with cdg counted like cgd (intrinsic plus the overlap cgdol).
+- The mirror path (gm3 - s cdg4)/(gm3 + g1 + s cm) in place of gm3/(gm3 + g1 + s cm).
+- The pair's drive gm1/2 + (gm1/2 - s cdg1) times the mirror path, in place of gm1/2 times (1 plus the mirror path).
+- At OUT the gates of M1, c2 + cgg1 - cgs1/2.
+- At OUT the bias line, go + (gm6 - s cdg6) s cgd6 / (gm8 + s Cbias), with Cbias every capacitance on IBIAS (2.14 pF at tt).
+
+| terms with | tt, 10 pF | tt, 1 pF | sf_hot, 10 pF | sf_hot, 1 pF |
+|---|---|---|---|---|
+| operating-point elements, GBW against the bench | -0.5% | -0.6% | -0.5% | -0.6% |
+| operating-point elements, phase margin against the bench (deg) | +0.25 | +0.11 | +0.33 | +0.20 |
+| tables' elements, GBW against the bench | +0.5% | +0.6% | +0.3% | +0.4% |
+| tables' elements, phase margin against the bench (deg) | -0.76 | -0.63 | -0.79 | -0.70 |
+
+The tables carry no cdg, so characterise.py has to save it before corners.py can use the first three terms. With the tables' present capacitances the extended model reads the phase margin 0.6 deg to 0.8 deg low. Tables made at the drawn number of fingers, or a drain junction and NMOS fringe scaled to it, would remove most of that.
+
+What was not run: ss, ff, ss_bcs and ff_hot, the extracted netlist and a second design point, such as one with a 5 pF load, where the mirror pole lies nearer the GBW.
