@@ -1,11 +1,11 @@
 import math
+from dataclasses import replace
 
-from . import hypotheses, loop
-from .design import draw
+from . import gmid, hypotheses, loop
+from .design import EXPECTED_KIND, draw
 from .spec import SpecError
-from .walk import NOISE_HZ, SETTLED, Carry, Hypothesis
+from .walk import LIGHT_LOAD, NOISE_HZ, SETTLED, Carry, Hypothesis, loads
 
-LOADS = (1e-12, 10e-12)  # F, CL of the phase margin row
 ROLES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8")
 
 
@@ -46,6 +46,33 @@ def second_pole_reach(gm5, gate5, drain, cc, cload):
     return gm5 * cc / (2 * math.pi * peak)
 
 
+def supply_current(model, devices, found, corner, reference):
+    """IB + I7 + I6 (A) at a corner, M6 and M7 mirrored from M8 by their drawn units at their own VDS."""
+    diode = found["M8"]
+    total = reference
+    for role in ("M6", "M7"):
+        table = model.table(EXPECTED_KIND[role], devices[role]["l_um"], corner)
+        own = gmid.at_vgs(table, diode.point.vgs, found[role].vds, 0.0).density
+        ratio = devices[role]["units"] / devices["M8"]["units"]
+        total += reference * ratio * own / diode.point.density
+    return total
+
+
+def worst_supply(predictions):
+    """The corner of the greatest predicted supply current, and that current (uA)."""
+    if not predictions:
+        raise ValueError("no predicted supply current")
+    worst = max(predictions, key=lambda corner: predictions[corner]["idd_ua"])
+    return worst, predictions[worst]["idd_ua"]
+
+
+def supply_row(predictions, limit, margin, parts="IB + I6 + I7"):
+    """The supply current at its worst corner against the limit less the walk's margin for its own error."""
+    corner, value = worst_supply(predictions)
+    return Hypothesis("supply current", f"{parts}, drawn mirrors, at most the limit less {margin:.1%} (uA)",
+                      value, limit * 1e6 * (1 - margin), "9", corner)
+
+
 def input_noise(found, frequency):
     """Input-referred noise density (V/rtHz) of the pair and the mirror at a frequency, from the tables."""
     gm1 = found["M1"].gm
@@ -78,7 +105,9 @@ def analyse(walk, spec, model, settings, carry):
     cc_units = devices["CC"]["units"]
     rc_size = (devices["RC"]["w_um"], devices["RC"]["l_um"])
     rows, predictions, figures_at, biases = [], {}, {}, {}
-    inverse_gm5, rc_at = {}, {}
+    inverse_gm5, rc_at, gates5 = {}, {}, {}
+    heavy_load = spec.cload
+    sized_for = loads(heavy_load)
 
     for corner in model.corner_names():
         found = model.bias(sizes, corner)
@@ -90,45 +119,49 @@ def analyse(walk, spec, model, settings, carry):
         # A GBW past this reach makes the walk raise gm5 pass after pass until the loop model
         # breaks, so it is refused here with the reason.
         reach = second_pole_reach(parts.gm5, found["M5"].capacitance("cgg") - parts.cgd5, parts.c2, cc,
-                                  LOADS[-1])
+                                  heavy_load)
         if reach < settings.ratio * spec.gbw:
             raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} no gm5 "
-                            f"puts the second pole above {reach / 1e6:.4g} MHz with CL {LOADS[-1] * 1e12:g} pF, "
+                            f"puts the second pole above {reach / 1e6:.4g} MHz with CL {heavy_load * 1e12:g} pF, "
                             f"under {settings.ratio:g} times the GBW, because the load of M5 and M6 on N2 "
                             "and OUT grows with gm5")
         try:
-            results = {cload: loop.figures(parts, cload) for cload in LOADS}
+            results = {cload: loop.figures(parts, cload) for cload in sized_for}
         except loop.LoopError as error:
             # a walk that runs away (gm5 grown pass after pass) ends here, so the GBW is named
             raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} the loop "
                             f"model fails on pass {walk.passes} of the walk ({error})") from None
         figures_at[corner] = (parts, results)
+        gates5[corner] = found["M5"].capacitance("cgg") - parts.cgd5
         inverse_gm5[corner] = 1 / parts.gm5
         rc_at[corner] = rc
-        heavy = results[LOADS[-1]]
+        heavy = results[heavy_load]
         c1 = parts.c1
         c2 = parts.c2 + parts.cgd5
         rows += [
             Hypothesis("second-stage load", "C2' = CDB5 + CDB6 small beside CL", c2 / spec.cload,
                        settings.limit, "11", corner),
             Hypothesis("first-stage node", "C1 small beside CC", c1 / cc, settings.limit, "11", corner),
-            Hypothesis("compensation rule", f"second pole at least {settings.ratio:g} GBW (CL 10 pF)",
+            Hypothesis("compensation rule", f"second pole at least {settings.ratio:g} GBW "
+                       f"(CL {heavy_load * 1e12:g} pF)",
                        heavy.second_pole_hz / heavy.gbw_hz, settings.ratio, "5", corner, at_least=True),
         ]
         for cload, result in results.items():
-            rows.append(Hypothesis("phase margin", f"loop model, CL {cload * 1e12:g} pF (deg)",
-                                   result.pm_deg, spec.phase_margin, "11", corner, at_least=True))
+            rows.append(Hypothesis("phase margin", f"loop model, CL {cload * 1e12:g} pF, the limit and "
+                                   f"{settings.pm_margin:g} deg (deg)", result.pm_deg,
+                                   spec.phase_margin + settings.pm_margin, "11", corner, at_least=True))
         if settings.mirror_ratio:
             rows.append(Hypothesis("mirror pole", "gm3 / C at N1 against the GBW",
                                    heavy.mirror_pole_hz / heavy.gbw_hz, settings.mirror_ratio, "11",
                                    corner, at_least=True))
         predictions[corner] = {
             "gm1_ms": parts.gm1 * 1e3, "gm5_ms": parts.gm5 * 1e3, "gbw_mhz": heavy.gbw_hz / 1e6,
-            "pm_deg": heavy.pm_deg, "pm_1p_deg": results[LOADS[0]].pm_deg,
-            "gbw_1p_mhz": results[LOADS[0]].gbw_hz / 1e6, "dc_gain_db": heavy.dc_gain_db,
+            "pm_deg": heavy.pm_deg, "pm_1p_deg": results[LIGHT_LOAD].pm_deg,
+            "gbw_1p_mhz": results[LIGHT_LOAD].gbw_hz / 1e6, "dc_gain_db": heavy.dc_gain_db,
             "second_pole_mhz": heavy.second_pole_hz / 1e6, "zero_mhz": heavy.zero_hz / 1e6,
             "mirror_pole_mhz": heavy.mirror_pole_hz / 1e6, "rc_ohm": rc, "cc_pf": cc * 1e12,
-            "idd_ua": walk.values["IDD"] * 1e6, "sr_vus": walk.values["I0"] / cc / 1e6,
+            "idd_ua": supply_current(model, devices, found, corner, walk.values["IB"]) * 1e6,
+            "sr_vus": walk.values["I0"] / cc / 1e6,
             "vn_1mhz_nv": input_noise(found, NOISE_HZ) * 1e9,
         }
 
@@ -162,8 +195,7 @@ def analyse(walk, spec, model, settings, carry):
     predictions["tt"]["offset_sigma_mv"] = sigma * 1e3
     rows.append(Hypothesis("offset", "designed sigma at tt (mV)", sigma * 1e3,
                            min(model.designed_sigma, spec.offset_sigma) * 1e3, "4", "tt"))
-    rows.append(Hypothesis("supply current", "IB + I0 + I5 (uA)", walk.values["IDD"] * 1e6,
-                           spec.supply_current * 1e6, "9"))
+    rows.append(supply_row(predictions, spec.supply_current, settings.supply_margin))
 
     # the corner rows take the place of the reference ones of the pass
     walk.hypotheses = rows
@@ -172,21 +204,58 @@ def analyse(walk, spec, model, settings, carry):
     # NEXT PASS: THE SLOW CORNER SETS GM1 AND GM5
     slow = min(predictions, key=lambda corner: predictions[corner]["gbw_mhz"])
     parts, results = figures_at[slow]
-    heavy = results[LOADS[-1]]
+    heavy = results[heavy_load]
     model.correction["M1"] = model.correction.get("M1", 1.0) * (
         parts.gm1 / walk.values["gm1"])
     model.correction["M5"] = model.correction.get("M5", 1.0) * (
         parts.gm5 / walk.values["gm5"])
     worst = max(inverse_gm5.values())
-    # aimed a settling tolerance above the rule, so that a settled walk meets it at its worst corner
-    shortfall = (1 + SETTLED) * max(walk.values["rule"] * result[LOADS[-1]].gbw_hz
-                                    / result[LOADS[-1]].second_pole_hz
-                                    for _, result in figures_at.values())
     rc_typical = settings.rc_margin * worst * model.rppd_ohm(*rc_size, section="res_typ", temp=27.0) \
         / rule_value if settings.rc_margin else 0.0
+
+    # GM5 FOR THE RULE AND THE PHASE MARGIN AT THEIR WORST CORNERS
+    # aimed a settling tolerance above both, so that a settled walk meets them
+    rule_shortfall = max(walk.values["rule"] * result[heavy_load].gbw_hz / result[heavy_load].second_pole_hz
+                         for _, result in figures_at.values())
+    phase_shortfall = phase_step({(corner, cload): (parts, gates5[corner])
+                                  for corner, (parts, results) in figures_at.items() for cload in results},
+                                 spec.phase_margin + settings.pm_margin)
+    shortfall = (1 + SETTLED) * max(rule_shortfall, phase_shortfall)
     return Carry(
         c2=max(figures_at[corner][0].c2 + figures_at[corner][0].cgd5 for corner in figures_at),
         cc_scale=figures_at[slow][0].cc / walk.values["CC"],
         crossover=heavy.crossover_factor,
-        rc=rc_typical, draws=draws, gm5_scale=carry.gm5_scale * shortfall,
+        rc_gm5=rc_typical * walk.values["gm5"], draws=draws, gm5_scale=carry.gm5_scale * shortfall,
         lengths=(walk.values["L1"], walk.values["L3"]))
+
+
+PHASE_STEP = 2.0     # greatest change of the second-pole ratio in one pass, either way
+PHASE_PROBE = 1.02   # scale of the second stage for the slope of the phase margin
+# Half the Newton step: RC and the gm/ID corrections follow gm5 a pass late, and the full step rings.
+PHASE_DAMPING = 0.5
+
+
+def grown(parts, gate5, x):
+    """The loop's elements with M5 and M6 grown x times at their densities, RC following 1/gm5."""
+    return replace(parts, gm5=parts.gm5 * x, go=parts.go * x, c1=parts.c1 + (x - 1) * gate5,
+                   c2=parts.c2 * x, cgd5=parts.cgd5 * x, rc=parts.rc / x)
+
+
+def phase_step(elements_at, target):
+    """The growth of the second stage that brings the least phase margin to the target.
+
+    elements_at holds (loop.Elements, gate capacitance of M5 on N2) by (corner, CL). At the corner and
+    load of the least phase margin, the slope of the margin against the size of the second stage gives
+    a Newton step, damped and held to PHASE_STEP either way.
+    """
+    if not elements_at:
+        raise ValueError("no loop elements")
+    margins = {key: loop.figures(parts, key[1]).pm_deg for key, (parts, _) in elements_at.items()}
+    worst = min(margins, key=margins.get)
+    parts, gate5 = elements_at[worst]
+    slope = (loop.figures(grown(parts, gate5, PHASE_PROBE), worst[1]).pm_deg - margins[worst]) \
+        / math.log(PHASE_PROBE)
+    shortfall = target - margins[worst]
+    if slope <= 0:
+        return PHASE_STEP if shortfall > 0 else 1 / PHASE_STEP
+    return min(max(math.exp(PHASE_DAMPING * shortfall / slope), 1 / PHASE_STEP), PHASE_STEP)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import passives, tables
+from .corners import worst_supply
 from .design import GRID_UM, MIN_FINGER_UM
 from .models import ModelError
 from .walk import Hypothesis
@@ -184,8 +185,8 @@ def size(walk, spec, model, table, sizes):
     ]
     for row in walk.hypotheses:
         if row.name == "supply current":
-            row.found += walk.predictions["tt"]["trim_ua"]
-            row.assumed = "IB + I0 + I5 + the trim DAC (uA)"
+            row.corner, row.found = worst_supply(walk.predictions)
+            row.assumed = row.assumed.replace("IB + I6 + I7", "IB + I6 + I7 + the trim DAC")
 
     # DEVICES
     walk.trim = {

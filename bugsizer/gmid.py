@@ -68,6 +68,18 @@ def at_density(table, density, vds, vsb):
     return table.at_gmid(ratio, vds, vsb)
 
 
+def at_vgs(table, vgs, vds, vsb):
+    """The table's point at a VGS (V, magnitude), on the branch above the gm/ID peak."""
+    top, least = table.reach(vds, vsb)
+    top, least = top * (1 - 1e-6), least * (1 + 1e-6)
+    ends = [table.at_gmid(value, vds, vsb).vgs for value in (top, least)]
+    if not ends[0] <= vgs <= ends[1]:
+        raise tables.TableError(f"VGS {vgs:.3f} V lies outside the reach {ends[0]:.3f} V to {ends[1]:.3f} V of "
+                                f"{table.path.name} at VDS {vds:.3f} V, VSB {vsb:.3f} V")
+    ratio = brentq(lambda gmid: table.at_gmid(gmid, vds, vsb).vgs - vgs, least, top, xtol=1e-9)
+    return table.at_gmid(ratio, vds, vsb)
+
+
 class GmId:
     """SG13G2 HV devices from the gm/ID tables of every locked corner and the fitted mismatch."""
 
@@ -114,6 +126,7 @@ class GmId:
         self.state = {}
         self.correction = {}
         self.draws = 0.0
+        self.held = {}   # role: (least length in um, pass that held it)
 
     # TABLES
     def table(self, device, length, corner):
@@ -156,13 +169,7 @@ class GmId:
                 self.state["M3"] = self._state("M3")
             vgs3 = self.state["M3"]["vgs"]
             table = self._role_table("M5", length, REFERENCE_CORNER)
-            vds = self.corners[REFERENCE_CORNER]["vdd"] / 2
-            top, least = table.reach(vds, 0.0)
-            top, least = top * (1 - 1e-6), least * (1 + 1e-6)
-            if not table.at_gmid(top, vds).vgs <= vgs3 <= table.at_gmid(least, vds).vgs:
-                raise tables.TableError(f"VGS3 {vgs3:.3f} V lies outside the reach of {table.path.name}")
-            ratio = brentq(lambda gmid: table.at_gmid(gmid, vds, 0.0).vgs - vgs3, least, top, xtol=1e-9)
-            point = table.at_gmid(ratio, vds, 0.0)
+            point = at_vgs(table, vgs3, self.corners[REFERENCE_CORNER]["vdd"] / 2, 0.0)
         else:
             point = self._reference(role, length, gmid=self.gmid[role])
         slow, corner = self._slowest(role, length, point.density)
@@ -198,6 +205,8 @@ class GmId:
             lengths = [self.length5 if role == "M5" else self.length6]
         else:
             lengths = self.lengths if length is None else [length * 1e6]
+        if role in self.held:
+            lengths = [value for value in lengths if value >= self.held[role][0] - 1e-9]
         for value in lengths:
             state = self._state(role, value)
             width = current / state["density"]
@@ -205,6 +214,13 @@ class GmId:
                 break
         self.state[role] = state
         return width * 1e-6, value * 1e-6
+
+    def hold_lengths(self, lengths, count):
+        """From pass `count` on, no length shorter than the longest of a cycle (m, by role)."""
+        for role, length in lengths.items():
+            value = round(length * 1e6, 6)
+            if value > self.held.get(role, (0.0, 0))[0]:
+                self.held[role] = (value, count)
 
     def aspect(self, role, gm):
         state = self.state[self._bias_role(role)]

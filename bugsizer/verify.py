@@ -46,18 +46,28 @@ class Quantity:
 QUANTITIES = (
     Quantity("gm1_ms", "gm1", "mS", False),
     Quantity("gm5_ms", "gm5", "mS", False),
-    Quantity("gbw_mhz", "GBW, CL 10 pF", "MHz", False),
-    Quantity("gbw_1p_mhz", "GBW, CL 1 pF", "MHz", False),
-    Quantity("pm_deg", "phase margin, CL 10 pF", "deg", True),
-    Quantity("pm_1p_deg", "phase margin, CL 1 pF", "deg", True),
+    Quantity("gbw_mhz", "GBW, CL {heavy}", "MHz", False),
+    Quantity("gbw_1p_mhz", "GBW, CL {light}", "MHz", False),
+    Quantity("pm_deg", "phase margin, CL {heavy}", "deg", True),
+    Quantity("pm_1p_deg", "phase margin, CL {light}", "deg", True),
     Quantity("dc_gain_db", "DC gain", "dB", True),
     Quantity("second_pole_mhz", "second pole", "MHz", False),
     Quantity("zero_mhz", "zero (negative in the left half-plane)", "MHz", False),
     Quantity("mirror_pole_mhz", "mirror pole", "MHz", False),
     Quantity("idd_ua", "supply current", "uA", False),
-    Quantity("sr_vus", "slew rate, CL 10 pF", "V/us", False),
+    Quantity("sr_vus", "slew rate, CL {heavy}", "V/us", False),
     Quantity("vn_1mhz_nv", "input noise at 1 MHz", "nV/rtHz", False),
 )
+
+
+def spice_load(farad):
+    """A load as a SPICE value in pF, such as 10p."""
+    return f"{farad * 1e12:g}p"
+
+
+def labels(loads):
+    """The heavy and light load of a design point as the labels name them."""
+    return {"heavy": f"{loads[-1] * 1e12:g} pF", "light": f"{loads[0] * 1e12:g} pF"}
 
 
 def error(quantity, predicted, simulated):
@@ -292,13 +302,13 @@ def operating_deck(point, schematic, corner):
             "print gm1_ms\nprint gm5_ms\n.endc\n.end\n")
 
 
-def transimpedance_deck(netlist_path, corner):
+def transimpedance_deck(netlist_path, corner, cload="10p"):
     """A current into N2 with the loop closed at DC only, as in the open-loop bench."""
     table = locked_corners()[corner]
     return (f"* verify: transimpedance from N2 to OUT at {corner}\n" + ngspice.corner_header(corner)
             + f".include {Path(netlist_path).resolve()}\n"
             f"vdd vdd 0 {table['vdd']}\nibias ibias 0 {table['params']['ibias']}\n"
-            f"vin inp 0 dc {table['vdd'] / 2}\nxdut inp inn out ibias vdd 0 0 0 0 vdd miller\ncl out 0 10p\n"
+            f"vin inp 0 dc {table['vdd'] / 2}\nxdut inp inn out ibias vdd 0 0 0 0 vdd miller\ncl out 0 {cload}\n"
             "rf out inn 1g\ncf inn 0 1\niinject 0 xdut.n2 dc 0 ac 1\n"
             ".control\nac dec 40 1 1g\nlet zt = v(out)\nwrdata transimpedance.txt db(zt) 180*cph(zt)/pi\n"
             "echo transimpedance_done = 1\n.endc\n.end\n")
@@ -359,22 +369,30 @@ def jobs_for(point, schematic, used, corner, folder):
     def run_bench(name, run_folder, **params):
         return bench.run(BENCHES / f"{name}.sp", used, corner, run_folder, **params)
 
-    def loop(cload, suffix):
+    heavy, light = spice_load(point.loads[-1]), spice_load(point.loads[0])
+
+    # one run serves both loads when the specification's is the light one
+    suffixes = {}
+    for cload, suffix in ((heavy, ""), (light, "_1p")):
+        suffixes.setdefault(cload, []).append(suffix)
+
+    def loop(cload, names):
         def run():
             values = need(run_bench("loop", here / f"loop_{cload}", cload=cload), ("gbw_mhz", "pm_deg"),
                           f"the loop bench at {corner}, CL {cload}")
-            return {f"gbw{suffix}_mhz": values["gbw_mhz"], f"pm{suffix}_deg": values["pm_deg"]}
+            return {key: value for suffix in names for key, value in
+                    ((f"gbw{suffix}_mhz", values["gbw_mhz"]), (f"pm{suffix}_deg", values["pm_deg"]))}
         return run
 
     def openloop():
-        return {"dc_gain_db": need(run_bench("openloop", here / "openloop", cload="10p"), ("gain_db",),
+        return {"dc_gain_db": need(run_bench("openloop", here / "openloop", cload=heavy), ("gain_db",),
                                    f"the open-loop bench at {corner}")["gain_db"]}
 
     def supply():
         return need(run_bench("supply", here / "supply"), ("idd_ua",), f"the supply bench at {corner}")
 
     def slew():
-        return need(run_bench("slew", here / "slew", cload="10p"), ("sr_vus",), f"the slew bench at {corner}")
+        return need(run_bench("slew", here / "slew", cload=heavy), ("sr_vus",), f"the slew bench at {corner}")
 
     def noise():
         return need(run_bench("noise", here / "noise"), ("vn_1mhz_nv",), f"the noise bench at {corner}")
@@ -385,7 +403,7 @@ def jobs_for(point, schematic, used, corner, folder):
 
     def poles():
         run_folder = here / "transimpedance"
-        log = ngspice.run(transimpedance_deck(used, corner), run_folder, name="transimpedance")
+        log = ngspice.run(transimpedance_deck(used, corner, heavy), run_folder, name="transimpedance")
         need(ngspice.figures(log), ("transimpedance_done",), f"the transimpedance run at {corner}")
         predicted = point.predictions.get(corner) or point.predictions.get("walk", {})
         guess = (predicted.get("second_pole_mhz", 40.0) * 1e6, predicted.get("zero_mhz", -80.0) * 1e6)
@@ -398,8 +416,9 @@ def jobs_for(point, schematic, used, corner, folder):
     def mirror():
         return {"mirror_pole_mhz": mirror_pole(used, corner, here / "mirror").pole_hz / 1e6}
 
-    return {"loop, CL 10 pF": loop("10p", ""), "loop, CL 1 pF": loop("1p", "_1p"), "open loop": openloop,
-            "supply": supply, "slew": slew, "noise": noise, "operating point": operating, "poles": poles,
+    loops = {f"loop, CL {cload}F": loop(cload, names) for cload, names in suffixes.items()}
+    return {**loops, "open loop": openloop, "supply": supply, "slew": slew, "noise": noise,
+            "operating point": operating, "poles": poles,
             "mirror": mirror}
 
 
@@ -465,6 +484,7 @@ def verify(folder, corners, samples=0, seed=11, workers=None, extracted=EXTRACTE
 
     # TABLES
     report = {"design": str(folder / "design.toml"), "netlist": str(used), "netlist_kind": kind,
+              "loads_pf": [load * 1e12 for load in point.loads],
               "corners": {}, "fits": fits, "failures": sorted(failures)}
     for corner in corners:
         predicted, source = predictions_for(point, corner)
@@ -472,7 +492,7 @@ def verify(folder, corners, samples=0, seed=11, workers=None, extracted=EXTRACTE
         for quantity in QUANTITIES:
             value = predicted.get(quantity.name)
             found = simulated[corner].get(quantity.name)
-            rows[quantity.name] = {"label": quantity.label, "unit": quantity.unit,
+            rows[quantity.name] = {"label": quantity.label.format(**labels(point.loads)), "unit": quantity.unit,
                                    "predicted": value, "simulated": found,
                                    "error": error(quantity, value, found), "absolute": quantity.absolute}
         report["corners"][corner] = {"predicted_by": source, "rows": rows}
@@ -529,7 +549,8 @@ def plot(report, folder):
     folder = Path(folder)
     written = []
     for corner in report["corners"]:
-        path = folder / "verify" / corner / "loop_10p" / "loop_bode.txt"
+        heavy = spice_load(report["loads_pf"][-1] * 1e-12)
+        path = folder / "verify" / corner / f"loop_{heavy}" / "loop_bode.txt"
         if not path.is_file():
             continue
         frequency, response = read_bode(path)
@@ -542,7 +563,7 @@ def plot(report, folder):
         bottom.set_ylabel("phase (deg)")
         bottom.set_xlabel("frequency (Hz)")
         row = report["corners"][corner]["rows"]
-        top.set_title(f"{corner}, CL 10 pF: GBW {row['gbw_mhz']['simulated'] or float('nan'):.3g} MHz, "
+        top.set_title(f"{corner}, CL {heavy}F: GBW {row['gbw_mhz']['simulated'] or float('nan'):.3g} MHz, "
                       f"phase margin {row['pm_deg']['simulated'] or float('nan'):.3g} deg")
         for axis in (top, bottom):
             axis.grid(True, which="both", linewidth=0.3)

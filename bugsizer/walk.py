@@ -49,6 +49,8 @@ class Walk:
     own: dict = field(default_factory=dict)   # the walk's textbook figures, for a model without corners
     trim: dict = None   # the trim DAC's devices and figures, when the choices ask for one
     passes: int = 1
+    loads: tuple = ()   # F, the CL it was sized for
+    held: dict = field(default_factory=dict)   # role: (length in um, pass) held after a cycle
 
     def step(self, symbol, name, value, unit, scale, slide):
         self.steps.append(Step(name, symbol, value, unit, scale, slide))
@@ -57,8 +59,14 @@ class Walk:
 
 
 NOISE_HZ = 1e6  # frequency of the input noise figure
+LIGHT_LOAD = 1e-12  # F, the light load of the phase margin row
 PASSES = 20  # the walk's passes at most; C1, C2, the crossover and the lengths settle in under ten
 SETTLED = 1e-3
+
+
+def loads(cload):
+    """CL of the phase margin row (F): the light load and the specification's, lightest first."""
+    return tuple(sorted({LIGHT_LOAD, cload}))
 
 
 def _choice(choices, key, positive=True):
@@ -95,6 +103,8 @@ class Settings:
     load_c2: bool
     rc_margin: float   # 0 for RC = 1/gm5
     mirror_ratio: float
+    supply_margin: float   # share of the supply limit kept for the walk's own error
+    pm_margin: float   # deg above the specification's phase margin that the loop model must show
 
 
 def settings(choices):
@@ -112,7 +122,19 @@ def settings(choices):
         load_c2=_rule(choices, "second_pole_load", ("CL", "CL + C2"), default="CL") == "CL + C2",
         rc_margin=_choice(choices, "rc_margin") if rc == "corners" else 0.0,
         mirror_ratio=_choice(choices, "mirror_pole_ratio") if "mirror_pole_ratio" in choices else 0.0,
+        supply_margin=_margin(choices, "supply_margin"),
+        pm_margin=_choice(choices, "pm_margin_deg", positive=False) if "pm_margin_deg" in choices else 0.0,
     )
+
+
+def _margin(choices, key):
+    """A share below one, zero when the choices leave it out."""
+    if key not in choices:
+        return 0.0
+    value = _choice(choices, key, positive=False)
+    if not 0 <= value < 1:
+        raise ModelError(f"choices: '{key}' must lie from 0 to below 1, not {value!r}")
+    return value
 
 
 @dataclass
@@ -121,7 +143,7 @@ class Carry:
     c2: float = 0.0       # F, second-stage device load at the slow corner
     cc_scale: float = 1.0  # CC at the slow corner over its drawn value
     crossover: float = 1.0
-    rc: float = 0.0       # ohm, typical RC by the rule
+    rc_gm5: float = 0.0   # typical RC by the rule times the walk's gm5, so that RC follows gm5 in the same pass
     gm5_scale: float = 1.0  # gm5 over the second-pole rule at CL, for the rule to hold at every corner
     draws: float = 0.0    # V, input-referred width and length draws
     lengths: tuple = ()
@@ -129,7 +151,7 @@ class Carry:
     def close(self, other):
         pairs = [(self.c2, other.c2), (self.cc_scale, other.cc_scale), (self.crossover, other.crossover),
                  (self.gm5_scale, other.gm5_scale),
-                 (self.rc, other.rc), (self.draws, other.draws)]
+                 (self.rc_gm5, other.rc_gm5), (self.draws, other.draws)]
         return self.lengths == other.lengths and all(
             abs(a - b) <= SETTLED * max(abs(a), abs(b), 1e-30) for a, b in pairs)
 
@@ -138,29 +160,61 @@ def size(spec, model, choices):
     """The sizing walk of Opamp Design Process, slides 2 to 12, for any device model.
 
     A model with corners is walked again with the figures that its corners give (C2, CC at the slow corner,
-    the crossover factor, RC and the offset draws) until they settle, at most PASSES times.
+    the crossover factor, RC and the offset draws) until they settle, at most PASSES times. A walk that
+    does not settle is refused, so that no design point mixes two passes.
     """
     found = settings(choices)
     corners = model.corner_names()
     carry = Carry(crossover=found.crossover)
+    seen = []
     for count in range(1, PASSES + 1):
         walk = _pass(spec, model, found, carry)
         walk.passes = count
+        walk.loads = loads(spec.cload)
         if not corners:
             return walk
         from . import corners as analysis
         following = analysis.analyse(walk, spec, model, found, carry)
         if following.close(carry):
             break
-        carry = following
+        cycle = repeated(seen, following.lengths)
+        if cycle:
+            model.hold_lengths(dict(zip(LENGTH_ROLES, map(max, zip(*cycle)))), count)
+        seen.append(following.lengths)
+        carry, previous = following, carry
     else:
-        walk.hypotheses.append(Hypothesis("walk settles", f"C2, CC, crossover, RC and draws within "
-                                          f"{SETTLED:.0e} in {PASSES} passes", 0.0, 1.0, "11",
-                                          at_least=True))
+        raise ModelError(f"{spec.path}: the walk did not settle in {PASSES} passes "
+                         f"({unsettled(previous, carry)}); no design point is written")
+    walk.held = dict(model.held)
     if "trim_lsb_mv" in choices:
         from . import dac
         dac.size(walk, spec, model, choices, analysis.drawn_sizes(walk)[1])
     return walk
+
+
+LENGTH_ROLES = ("M1", "M3")  # the lengths that the area optimum picks, in Carry.lengths
+
+
+def repeated(seen, lengths):
+    """The lengths of every pass of a cycle that returns to `lengths`, or nothing.
+
+    A pass whose lengths equal those of the pass before is still settling. One that returns to the
+    lengths of an earlier pass, with others between, has entered a cycle that more passes won't leave.
+    """
+    if not seen or lengths == seen[-1] or lengths not in seen:
+        return []
+    start = len(seen) - 1 - seen[::-1].index(lengths)
+    return seen[start:]
+
+
+def unsettled(before, after):
+    """The carried figures that still moved on the last pass, with their relative change."""
+    moved = [name for name in ("c2", "cc_scale", "crossover", "gm5_scale", "rc_gm5", "draws")
+             if abs(getattr(before, name) - getattr(after, name))
+             > SETTLED * max(abs(getattr(before, name)), abs(getattr(after, name)), 1e-30)]
+    if before.lengths != after.lengths:
+        moved.append(f"lengths {before.lengths} to {after.lengths}")
+    return ", ".join(moved) or "nothing moved on the last pass"
 
 
 def _pass(spec, model, found, carry):
@@ -190,7 +244,8 @@ def _pass(spec, model, found, carry):
         walk.step("C2d", "device load on OUT at the slow corner", carry.c2, "pF", 1e-12, "5")
         load += carry.c2
     if carry.gm5_scale != 1.0:
-        walk.step("s5", "gm5 factor for the rule at the worst corner", carry.gm5_scale, "", 1, "5")
+        walk.step("s5", "gm5 factor for the rule and the phase margin at their worst corners", carry.gm5_scale,
+                  "", 1, "5")
     rule = found.ratio  # second pole over the GBW
     walk.values["rule"] = rule
     gm5 = walk.step("gm5", "gm5 from the second pole",
@@ -243,7 +298,7 @@ def _pass(spec, model, found, carry):
 
     # COMPENSATION
     if found.rc_margin:
-        rc = carry.rc or found.rc_margin / gm5
+        rc = (carry.rc_gm5 or found.rc_margin) / gm5
         walk.step("RC", f"RC typical, {found.rc_margin:g} times the rule", rc, "ohm", 1, "10")
     else:
         walk.step("RC", "RC = 1/gm5", 1 / gm5, "ohm", 1, "10")

@@ -149,10 +149,11 @@ def test_ratio_to_gbw_at_its_limit(sized, monkeypatch, factor, name, corner, clo
 @pytest.mark.parametrize("factor", [1 + EDGE, 1 - EDGE])
 @pytest.mark.parametrize("corner, cload", [("ff", 1e-12), ("ss_bcs", 10e-12)])
 def test_phase_margin_at_its_limit(sized, monkeypatch, factor, corner, cload):
-    result, _ = analyse(sized, monkeypatch, figures={(corner, cload): {"pm_deg": 60.0 * factor}})
+    target = sized.spec.phase_margin + sized.settings.pm_margin
+    result, _ = analyse(sized, monkeypatch, figures={(corner, cload): {"pm_deg": target * factor}})
     found = [row for row in result.hypotheses if row.name == "phase margin" and row.corner == corner
-             and f"CL {cload * 1e12:g} pF" in row.assumed]
-    assert [row.found for row in found] == [pytest.approx(60.0 * factor)]
+             and f"CL {cload * 1e12:g} pF," in row.assumed]
+    assert [(row.found, row.limit) for row in found] == [(pytest.approx(target * factor), target)]
     assert failed(result) == ([("phase margin", corner)] if factor < 1 else [])
 
 
@@ -170,10 +171,28 @@ def test_capacitance_ratio_at_its_limit(sized, monkeypatch, factor, name):
     assert [corner for kind, corner in failed(result) if kind == name] == (tied if factor < 1 else [])
 
 
+def supplies(monkeypatch, currents):
+    monkeypatch.setattr(corners, "supply_current",
+                        lambda model, devices, found, corner, reference: currents.get(corner, 300e-6))
+
+
 @pytest.mark.parametrize("factor", [1 - EDGE, 1 + EDGE])
 def test_supply_current_at_its_limit(sized, monkeypatch, factor):
-    result, _ = analyse(sized, monkeypatch, values={"IDD": sized.spec.supply_current * factor})
-    assert rows(result, "supply current")[""].failed == (factor > 1)
+    limit = sized.spec.supply_current * (1 - sized.settings.supply_margin)
+    supplies(monkeypatch, {"ff_hot": limit * factor})
+    result, _ = analyse(sized, monkeypatch)
+    row = rows(result, "supply current")["ff_hot"]
+    assert (row.found, row.limit) == (pytest.approx(limit * factor * 1e6), pytest.approx(limit * 1e6))
+    assert row.failed == (factor > 1)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_supply_current_takes_the_worst_corner_in_either_order(sized, monkeypatch, order):
+    supplies(monkeypatch, dict(zip(order, (480e-6, 470e-6))))
+    result, _ = analyse(sized, monkeypatch)
+    assert list(rows(result, "supply current")) == [order[0]]
+    assert rows(result, "supply current")[order[0]].found == pytest.approx(480.0)
+    assert result.predictions[order[1]]["idd_ua"] == pytest.approx(470.0)
 
 
 @pytest.mark.parametrize("factor", [1 + EDGE, 1 - EDGE])
@@ -237,7 +256,7 @@ def test_zero_rule_takes_the_largest_inverse_gm5_in_either_order(sized, monkeypa
 def test_slow_corner_by_least_gbw_sets_the_next_pass(sized, monkeypatch, order):
     changes = {}
     for corner, gbw, crossover in zip(order, (10e6, 10.5e6), (0.8, 0.85)):
-        for cload in corners.LOADS:
+        for cload in corners.loads(sized.spec.cload):
             changes[corner, cload] = {"gbw_hz": gbw, "second_pole_hz": 3 * gbw, "mirror_pole_hz": 6 * gbw,
                                       "crossover_factor": crossover}
     result, following = analyse(sized, monkeypatch, figures=changes)
@@ -286,7 +305,7 @@ def least_reach(sized):
         devices = sized.biases[corner, None, None]
         parts = corners.elements(devices, sized.walk.values["CC"], 500.0)
         found[corner] = corners.second_pole_reach(parts.gm5, devices["M5"].capacitance("cgg") - parts.cgd5,
-                                                  parts.c2, parts.cc, corners.LOADS[-1])
+                                                  parts.c2, parts.cc, sized.spec.cload)
     corner = min(found, key=found.get)
     return corner, found[corner]
 
@@ -362,7 +381,8 @@ def test_failed_hypothesis_is_printed_and_recorded(sized, monkeypatch):
     result, _ = analyse(sized, monkeypatch, figures={("ss_bcs", 10e-12): {"pm_deg": 57.0}})
     lines = [line for line in walk.report(result).splitlines()
              if line.startswith("| phase margin | ss_bcs | loop model, CL 10 pF")]
-    assert lines == ["| phase margin | ss_bcs | loop model, CL 10 pF (deg) | 57.000 | 60.000 | -5% | FAILED | 11 |"]
+    assert lines == ["| phase margin | ss_bcs | loop model, CL 10 pF, the limit and 6 deg (deg) | 57.000 | 66.000 | "
+                     "-14% | FAILED | 11 |"]
     point = tomllib.loads(design.from_walk(result, "bugsizer size miller", "gmid", {}))
     status = {(row["name"], row.get("corner", "")): row["status"] for row in point["hypothesis"]
               if "CL 10 pF" in row["assumed"] or row["name"] != "phase margin"}
@@ -461,3 +481,111 @@ def test_gbw_that_no_device_reaches(capsys, tmp_path, monkeypatch, gbw, message)
                        params=choices_file(tmp_path, TABLES))
     assert code == 2
     assert re.search(message, error)
+
+
+# THE SPECIFICATION'S LOAD
+def test_loads_follow_the_specification(sized, monkeypatch):
+    """With CL 20 pF every load-dependent row, the reach and the predictions take 20 pF and 1 pF."""
+    asked, reached = set(), set()
+    reach = corners.second_pole_reach
+
+    def record_reach(gm5, gate5, drain, cc, cload):
+        reached.add(cload)
+        return reach(gm5, gate5, drain, cc, cload)
+
+    monkeypatch.setattr(corners, "second_pole_reach", record_reach)
+    heavy = 20e-12
+    changes = {(corner, heavy): {"pm_deg": 70.0 + index} for index, corner in enumerate(GBW_HZ)}
+    result, _ = analyse(sized, monkeypatch, figures=changes, specification=replace(sized.spec, cload=heavy))
+    for row in result.hypotheses:
+        if row.name in ("compensation rule", "phase margin"):
+            asked.add(re.search(r"CL (\d+) pF", row.assumed).group(1))
+    assert asked == {"1", "20"} and reached == {heavy}
+    assert all("CL 20 pF" in row.assumed for row in result.hypotheses if row.name == "compensation rule")
+    for index, corner in enumerate(GBW_HZ):
+        assert result.predictions[corner]["pm_deg"] == 70.0 + index
+        assert result.predictions[corner]["pm_1p_deg"] == 75.0
+
+
+# GM5 FOR THE PHASE MARGIN TARGET
+def two_stage(sized):
+    devices = sized.biases["ss_bcs", None, None]
+    parts = corners.elements(devices, 9e-12, 500.0)
+    return parts, devices["M5"].capacitance("cgg") - parts.cgd5
+
+
+def test_grown_stage_matches_the_reach_formula(sized):
+    """The grown elements' second pole is the closed form that second_pole_reach maximises."""
+    parts, gate5 = two_stage(sized)
+    for scale in (0.5, 1.0, 2.0):
+        found = loop.figures(corners.grown(parts, gate5, scale), 10e-12).second_pole_hz
+        c1, c2 = parts.c1 + (scale - 1) * gate5, 10e-12 + scale * parts.c2
+        assert found == pytest.approx(scale * parts.gm5 * parts.cc / (2 * math.pi * (c1 * c2 + parts.cc * (c1 + c2))),
+                                      rel=1e-12)
+        assert corners.grown(parts, gate5, scale).rc * scale == pytest.approx(parts.rc, rel=1e-12)
+
+
+def test_phase_step_grows_the_stage_when_short_and_shrinks_it_when_over(sized):
+    parts, gate5 = two_stage(sized)
+    margin = loop.figures(parts, 10e-12).pm_deg
+    at = {("ss_bcs", 10e-12): (parts, gate5)}
+    assert corners.phase_step(at, margin + 1.0) > 1 > corners.phase_step(at, margin - 1.0)
+    assert corners.phase_step(at, margin) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_phase_step_lands_near_the_target(sized):
+    """Half a Newton step in log, so two steps bring the margin within a tenth of the shortfall."""
+    parts, gate5 = two_stage(sized)
+    margin = loop.figures(parts, 10e-12).pm_deg
+    target = margin + 3.0
+    scale = 1.0
+    for _ in range(2):
+        scale *= corners.phase_step({("ss_bcs", 10e-12): (corners.grown(parts, gate5, scale), gate5)}, target)
+    reached = loop.figures(corners.grown(parts, gate5, scale), 10e-12).pm_deg
+    assert margin + 3.0 * 0.5 < reached < target + 0.3
+
+
+@pytest.mark.parametrize("shortfall, step", [(90.0, corners.PHASE_STEP), (-90.0, 1 / corners.PHASE_STEP)])
+def test_phase_step_is_held_either_way(sized, shortfall, step):
+    parts, gate5 = two_stage(sized)
+    margin = loop.figures(parts, 10e-12).pm_deg
+    assert corners.phase_step({("ss_bcs", 10e-12): (parts, gate5)}, margin + shortfall) == step
+
+
+@pytest.mark.parametrize("order", [("ss_bcs", "sf_hot"), ("sf_hot", "ss_bcs")])
+def test_phase_step_takes_the_least_margin_in_either_order(sized, order):
+    parts, gate5 = two_stage(sized)
+    weak = replace(parts, rc=0.0)  # zero at 1/gm5 in the right half-plane, less phase
+    at = {(order[0], 10e-12): (weak, gate5), (order[1], 10e-12): (parts, gate5)}
+    target = loop.figures(weak, 10e-12).pm_deg + 1.0
+    assert corners.phase_step(at, target) == corners.phase_step({(order[0], 10e-12): (weak, gate5)}, target)
+
+
+def test_phase_step_needs_figures():
+    with pytest.raises(ValueError, match="no loop elements"):
+        corners.phase_step({}, 66.0)
+
+
+# SETTLING
+def test_walk_that_does_not_settle_is_refused(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(walk, "PASSES", 3)
+    code, error = size(capsys, tmp_path, params=choices_file(tmp_path, TABLES))
+    assert code == 2
+    assert re.search(r"the walk did not settle in 3 passes \(.*gm5_scale.*\); no design point is written", error)
+
+
+def test_two_state_walk_holds_the_longer_lengths(capsys, tmp_path, monkeypatch):
+    """GBW 20 MHz: the pair and the mirror alternate between 0.45 um and 1.5 um, and 0.5 um and 2 um."""
+    monkeypatch.chdir(ROOT)
+    specification = ROOT / "tests" / "cases" / "spec_gbw20_cl10.toml"
+    code = cli.main(["size", "miller", "--spec", str(specification), "--model", "gmid", "--params",
+                     str(choices_file(tmp_path, TABLES)), "--out", str(tmp_path / "out")])
+    capsys.readouterr()
+    assert code == 0
+    data = tomllib.loads((tmp_path / "out" / "design.toml").read_text())
+    assert (data["design"]["held_l1_um"], data["design"]["held_l3_um"]) == (0.5, 2.0)
+    assert (data["device"]["M1"]["l_um"], data["device"]["M3"]["l_um"]) == (0.5, 2.0)
+    assert data["design"]["passes"] < walk.PASSES
+    offset, = [row for row in data["hypothesis"] if row["name"] == "offset"]
+    assert offset["status"] == "holds"

@@ -169,3 +169,27 @@ def test_bias_mirror_shares_one_unit(hand_data, write_point, name, field, value)
     hand_data["device"][name][field] = value
     with pytest.raises(DesignError, match="M6, M7 and M8 must be built from one unit"):
         design.load(write_point(hand_data))
+
+
+# LOADS THE POINT WAS SIZED FOR
+def test_point_without_loads_takes_the_locked_ones(hand_data, write_point):
+    assert design.load(write_point(hand_data)).loads == (1e-12, 10e-12)
+
+
+def test_loads_are_read_in_farads(hand_data, write_point):
+    hand_data["design"] = {"loads_pf": [1.0, 20.0]}
+    assert design.load(write_point(hand_data)).loads == pytest.approx((1e-12, 20e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("loads, message", [
+    ("20 pF", r"loads_pf must be a list"),
+    ([], r"loads_pf must be a list"),
+    ([1.0, -20.0], r"field 'loads_pf' must be positive"),
+    ([1.0, "20p"], r"field 'loads_pf' is not a number"),
+    ([20.0, 1.0], r"loads_pf must rise and name each load once"),
+    ([1.0, 1.0], r"loads_pf must rise and name each load once"),
+])
+def test_garbled_loads_are_refused(hand_data, write_point, loads, message):
+    hand_data["design"] = {"loads_pf": loads}
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write_point(hand_data))

@@ -21,6 +21,7 @@ LOADS = {"10p": "", "1p": "_1p"}  # bench CL: suffix of its figures in the desig
 # GOALS OF THE PLAN
 GBW_GOAL = 0.03
 PM_GOAL_DEG = 2.0
+SUPPLY_GOAL = 0.01
 
 
 @dataclass
@@ -322,6 +323,27 @@ def test_design_point_is_drawn(walked):
     assert {path.name for path in paths} >= {"miller.gds", "miller_pair.gds", "miller_mirror.gds"}
     assert walked.point.mos("M1").fingers <= 24
     assert all(row["status"] == "holds" for row in walked.hypotheses)
+
+
+def test_design_point_records_its_loads(walked):
+    assert walked.point.loads == (1e-12, 10e-12)
+    assert {cload for cload in LOADS} == {f"{load * 1e12:g}p" for load in walked.point.loads}
+
+
+# SUPPLY CURRENT OF THE DRAWN MIRRORS
+@pytest.mark.parametrize("corner", ["tt", "sf_hot"])
+def test_supply_current_against_the_supply_bench(walked, tmp_path, corner):
+    """IB and M6, M7 mirrored by their drawn units at their own VDS, and the DAC, within 1% of the bench.
+
+    The walk keeps 2% of the supply limit for this error.
+    """
+    predicted = walked.point.predictions[corner]["idd_ua"]
+    log = ngspice.run(bench.deck(ROOT / "benches" / "supply.sp", walked.folder / "miller.spice", corner),
+                      tmp_path, name="supply")
+    simulated = printed(log, ["idd_ua"])["idd_ua"]
+    print(f"{corner}: supply predicted {predicted:.2f} uA, simulated {simulated:.2f} uA, "
+          f"error {predicted / simulated - 1:+.2%}")
+    assert predicted == pytest.approx(simulated, rel=SUPPLY_GOAL)
 
 
 # SLEW RATE AND NOISE AGAINST THEIR BENCHES

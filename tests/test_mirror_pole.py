@@ -74,7 +74,7 @@ def modelled(walked, corner):
     predicted = walked.point.predictions[corner]
     parts = corners.elements(walked.model.bias(walked.sizes, corner), predicted["cc_pf"] * 1e-12,
                              predicted["rc_ohm"])
-    pole = loop.figures(parts, corners.LOADS[-1]).mirror_pole_hz
+    pole = loop.figures(parts, walked.point.loads[-1]).mirror_pole_hz
     if pole != pytest.approx(predicted["mirror_pole_mhz"] * 1e6, rel=1e-4):
         raise ValueError(f"the model gives a mirror pole of {pole / 1e6:.4f} MHz at {corner} where {POINT} has "
                          f"{predicted['mirror_pole_mhz']} MHz: the point was sized from other tables")

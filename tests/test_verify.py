@@ -249,3 +249,38 @@ def test_offset_mean_predicted_at_the_reset_code(reset, shown):
     if reset is not None:
         offset["predicted_mean_mv"] = reset
     assert shown in verify.offset_table({"offset": offset}).splitlines()
+
+
+# THE POINT'S LOADS
+def recorded_loads(monkeypatch, point, tmp_path):
+    """Each bench of verify's jobs at tt with its CL, the benches themselves not run."""
+    asked = {}
+
+    def fake(bench_path, netlist, corner, folder, **params):
+        asked.setdefault(bench_path.stem, []).append(params.get("cload"))
+        return {"gbw_mhz": 10.0 if params.get("cload") != "1p" else 11.0, "pm_deg": 70.0, "gain_db": 80.0,
+                "sr_vus": 9.0}
+
+    monkeypatch.setattr(verify.bench, "run", fake)
+    jobs = verify.jobs_for(point, HAND_POINT, HAND_POINT, "tt", tmp_path)
+    figures = {}
+    for name in [name for name in jobs if name.startswith("loop") or name in ("open loop", "slew")]:
+        figures.update(jobs[name]())
+    return asked, sorted(name for name in jobs if name.startswith("loop")), figures
+
+
+def test_benches_take_the_loads_of_the_point(monkeypatch, tmp_path):
+    point = design.Design(HAND_POINT, {}, {}, {}, loads=(1e-12, 20e-12))
+    asked, loops, figures = recorded_loads(monkeypatch, point, tmp_path)
+    assert loops == ["loop, CL 1pF", "loop, CL 20pF"]
+    assert sorted(asked["loop"]) == ["1p", "20p"] and asked["openloop"] == ["20p"] and asked["slew"] == ["20p"]
+    assert (figures["gbw_mhz"], figures["gbw_1p_mhz"]) == (10.0, 11.0)
+    labels = verify.labels(point.loads)
+    assert verify.QUANTITIES[2].label.format(**labels) == "GBW, CL 20 pF"
+
+
+def test_one_load_serves_both_rows(monkeypatch, tmp_path):
+    point = design.Design(HAND_POINT, {}, {}, {}, loads=(1e-12,))
+    asked, loops, figures = recorded_loads(monkeypatch, point, tmp_path)
+    assert loops == ["loop, CL 1pF"] and asked["loop"] == ["1p"]
+    assert figures["gbw_mhz"] == figures["gbw_1p_mhz"] == 11.0

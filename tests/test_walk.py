@@ -139,3 +139,60 @@ def test_textbook_zero_sense(rc_margin, sign):
     gm5, cc = found.values["gm5"], found.values["CC"]
     assert found.own["zero_mhz"] == pytest.approx(sign * gm5 / (2 * math.pi * cc * 0.5) / 1e6, rel=1e-6)
     assert found.own["zero_mhz"] * sign > 0
+
+
+# SETTLING
+STATE_A, STATE_B, STATE_C = (0.45e-6, 1.5e-6), (0.5e-6, 2e-6), (0.6e-6, 2e-6)
+
+
+@pytest.mark.parametrize("seen, lengths", [
+    ([], STATE_A),                          # the first pass
+    ([STATE_A], STATE_A),                   # still settling at the same lengths
+    ([STATE_A, STATE_B], STATE_C),          # lengths not taken before
+    ([STATE_A, STATE_B, STATE_B], STATE_B),
+])
+def test_no_cycle(seen, lengths):
+    assert walk.repeated(seen, lengths) == []
+
+
+@pytest.mark.parametrize("first, second", [(STATE_A, STATE_B), (STATE_B, STATE_A)])
+def test_two_states_are_a_cycle_in_either_order(first, second):
+    cycle = walk.repeated([first, second], first)
+    assert cycle == [first, second]
+    assert tuple(map(max, zip(*cycle))) == STATE_B
+
+
+def test_three_states_are_a_cycle():
+    assert walk.repeated([STATE_C, STATE_A, STATE_B, STATE_C], STATE_A) == [STATE_A, STATE_B, STATE_C]
+
+
+def test_unsettled_names_what_moved():
+    before = walk.Carry(c2=1e-13, gm5_scale=1.30, lengths=STATE_A)
+    after = walk.Carry(c2=1e-13 * (1 + 2e-3), gm5_scale=1.30 * (1 + 0.5e-3), lengths=STATE_B)
+    assert walk.unsettled(before, after) == f"c2, lengths {STATE_A} to {STATE_B}"
+    assert walk.unsettled(before, before) == "nothing moved on the last pass"
+
+
+# LOADS
+@pytest.mark.parametrize("cload, loads", [(10e-12, (1e-12, 10e-12)), (20e-12, (1e-12, 20e-12)),
+                                           (1e-12, (1e-12,)), (0.5e-12, (0.5e-12, 1e-12))])
+def test_loads_of_the_phase_margin_row(cload, loads):
+    assert walk.loads(cload) == loads
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("supply_margin", 1.0, r"'supply_margin' must lie from 0 to below 1"),
+    ("supply_margin", -0.01, r"'supply_margin' must lie from 0 to below 1"),
+    ("supply_margin", "2%", r"'supply_margin' is missing or not a number"),
+    ("pm_margin_deg", "6 deg", r"'pm_margin_deg' is missing or not a number"),
+])
+def test_garbled_margin(key, value, message):
+    choices = models.load_params(ROOT / "specs" / "miller-gmid.toml")["choices"]
+    choices[key] = value
+    with pytest.raises(models.ModelError, match=message):
+        walk.settings(choices)
+
+
+def test_margins_are_read():
+    found = walk.settings(models.load_params(ROOT / "specs" / "miller-gmid.toml")["choices"])
+    assert (found.supply_margin, found.pm_margin) == (0.02, 6.0)

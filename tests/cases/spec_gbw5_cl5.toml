@@ -1,0 +1,13 @@
+# A specification of our own beside specs/miller.toml, to try the walk on
+# another load and GBW; each value carries its unit.
+
+[specification]
+gbw = "5 MHz"                   # loop gain crossing, CL 5 pF
+cload = "5 pF"
+phase_margin = "60 deg"          # unity-gain feedback, CL 1 pF and 5 pF
+offset_sigma = "1 mV"            # over 40 mismatch samples, at the trim's reset code
+residual_offset = "0.5 mV"       # after the trim search, every one of 40 samples
+supply_current = "250 uA"        # IBIAS included
+vdd = "3.3 V"
+vdd_min = "3.0 V"
+input_common_mode = "1.65 V"     # VDD/2 at 3.3 V
