@@ -1,5 +1,4 @@
 import hashlib
-import json
 import math
 import os
 import re
@@ -28,6 +27,10 @@ OPERATING_POINT = {
     "vth": "vth", "vdsat": "vdss", "sid": "sid", "sfl": "sfl",
 }
 TRACE = re.compile(r"@n\.xm1\.n\w+\[(\w+)\]")
+# Threads that read raw files and write tables. glibc gives every thread that allocates its own
+# arena, which keeps the freed raw file and table (about 60 MB), so these steps run on two threads
+# of their own and not on each worker. Read on eight workers, the pool held 430 MB, not 200 MB.
+READERS = 2
 
 
 class CharacteriseError(ValueError):
@@ -134,7 +137,9 @@ def deck(device, length, section, temp, supply, grid):
                 f"vd {sign * points[0] + 0.0:g} {sign * points[-1]:g} {sign * step:g}"
                 for points, step in vds_parts(supply, grid)]
     analysis = "\n".join(analyses)
-    sweeps = "".join(f"  {line}\n  write sweep.raw\n" for line in analyses)
+    # ngspice keeps every plot in memory until it is destroyed, so each sweep is dropped once
+    # written, which takes a run from about 60 MB to 15 MB.
+    sweeps = "".join(f"  {line}\n  write sweep.raw\n  destroy all\n" for line in analyses)
     return (f"* {device} characterisation, L {length:g} um, W {WIDTH_UM:g} um, {section}, {temp:g} C, "
             f"{supply:g} V\n"
             f".lib cornerMOShv.lib {section}\n"
@@ -158,7 +163,8 @@ def deck(device, length, section, temp, supply, grid):
 def read_sweep(folder, device, temp, vgs, parts, vsb):
     """Arrays of the run, each (VSB, VDS, VGS) and per um of width, after checking them.
 
-    parts holds the VDS values of each dc sweep, which the deck runs in turn at every VSB.
+    parts holds the VDS values of each dc sweep, which the deck runs in turn at every VSB. The
+    arrays are at the tables' precision.
     """
     sign = -1 if device == "sg13_hv_pmos" else 1
     output = "".join((folder / name).read_text() for name in ("deck.log", "deck.out")
@@ -179,9 +185,13 @@ def read_sweep(folder, device, temp, vgs, parts, vsb):
     if len(raw.plots) != len(vsb) * len(parts):
         raise CharacteriseError(f"{path}: {len(raw.plots)} sweeps, expected {len(vsb) * len(parts)}")
 
-    columns = {name: [] for name in OPERATING_POINT}
+    # Each sweep goes straight into arrays at the tables' precision, so a run holds the raw
+    # file and one table at a time.
+    starts = np.cumsum([0, *(len(part) for part in parts)])
+    arrays = {name: np.empty((len(vsb), starts[-1], len(vgs)), dtype=tables.DTYPE) for name in OPERATING_POINT}
     for index, plot in enumerate(raw.plots):
-        vds = parts[index % len(parts)]
+        row, part = divmod(index, len(parts))
+        vds = parts[part]
         shape = (len(vds), len(vgs))
         found = {}
         for trace in plot.get_trace_names():
@@ -198,20 +208,13 @@ def read_sweep(folder, device, temp, vgs, parts, vsb):
         # the source is held at 0 V
         bias = {"vgs": sign * found["v(g)"], "vds": sign * found["v(d)"], "vsb": -sign * found["v(b)"]}
         expected = {"vgs": np.broadcast_to(vgs, shape), "vds": np.broadcast_to(vds[:, None], shape),
-                    "vsb": np.full(shape, vsb[index // len(parts)])}
+                    "vsb": np.full(shape, vsb[row])}
         for name, value in bias.items():
             if not np.allclose(value.reshape(shape), expected[name], atol=1e-6, rtol=0):
                 raise CharacteriseError(f"{path}: sweep {index} is not on the {name} grid")
         for name, variable in OPERATING_POINT.items():
-            columns[name].append(found[variable].reshape(shape))
-
-    # join the sweeps along VDS
-    count = len(parts)
-    arrays = {name: np.stack([np.concatenate(value[start:start + count])
-                              for start in range(0, len(value), count)])
-              for name, value in columns.items()}
-    for name in tables.PER_WIDTH:
-        arrays[name] = arrays[name] / WIDTH_UM
+            scale = WIDTH_UM if name in tables.PER_WIDTH else 1.0
+            arrays[name][row, starts[part]:starts[part + 1]] = found[variable].reshape(shape) / scale
     return arrays
 
 
@@ -224,24 +227,19 @@ class Job:
     supply: float
 
 
-def run_one(job, folder, grid, command):
+def run_one(job, folder, grid, command, readers):
     name = tables.table_name(job.device, job.section, job.temp, job.supply, job.length)
     path = folder / name
-    work = folder / "runs" / name.removesuffix(".npz")
+    work = folder / "runs" / Path(name).stem
 
     # A table of the same name from an earlier call is removed first, so that a failed run
     # leaves no table rather than an old one beside the new ones.
-    path.unlink(missing_ok=True)
+    tables.remove(path)
     for old in ("sweep.raw", "deck.raw", "deck.out", "deck.log"):
         (work / old).unlink(missing_ok=True)
 
-    vgs = axis(job.supply, grid.vgs_step)
-    parts = [values for values, _ in vds_parts(job.supply, grid)]
-    vsb = axis(grid.vsb_max, grid.vsb_step)
     text, analysis = deck(job.device, job.length, job.section, job.temp, job.supply, grid)
     ngspice.run(text, work, "deck")
-    arrays = read_sweep(work, job.device, job.temp, vgs, parts, vsb)
-
     meta = {
         "device": job.device, "length_um": job.length, "section": job.section, "temp_c": job.temp,
         "supply_v": job.supply, "width_um": WIDTH_UM, "ng": 1,
@@ -250,17 +248,15 @@ def run_one(job, folder, grid, command):
         "grid": asdict(grid), "analysis": analysis, "command": command, "deck": text,
         "units": tables.UNITS,
     }
-    arrays.update(vgs=vgs, vds=np.concatenate(parts), vsb=vsb)
-    tables.check(arrays, meta, name)
+    return readers.submit(store, job, work, path, grid, meta).result()
 
-    temporary = folder / f".{name}.partial"
-    try:
-        with open(temporary, "wb") as handle:
-            np.savez(handle, meta=np.array(json.dumps(meta)), **arrays)
-        tables.read(temporary)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+
+def store(job, work, path, grid, meta):
+    vgs = axis(job.supply, grid.vgs_step)
+    parts = [values for values, _ in vds_parts(job.supply, grid)]
+    vsb = axis(grid.vsb_max, grid.vsb_step)
+    arrays = read_sweep(work, job.device, job.temp, vgs, parts, vsb)
+    tables.write(path, {**arrays, "vgs": vgs, "vds": np.concatenate(parts), "vsb": vsb}, meta)
 
     # the table holds every value of the raw files
     for raw in ("sweep.raw", "deck.raw"):
@@ -320,8 +316,8 @@ def characterise(devices, lengths, sections, temp=None, folder="build/tables", w
     # RUNS
     written, failed = [], []
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_one, job, folder, grid, command): job for job in jobs}
+    with ThreadPoolExecutor(max_workers=READERS) as readers, ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_one, job, folder, grid, command, readers): job for job in jobs}
         for count, future in enumerate(as_completed(futures), 1):
             job = futures[future]
             label = f"{job.device} L {job.length:g} um {job.section} {job.temp:g} C {job.supply:g} V"

@@ -1,6 +1,7 @@
 import json
 import math
-import zipfile
+import os
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,9 +25,11 @@ UNITS = {
 META = ("device", "length_um", "section", "temp_c", "supply_v", "width_um", "kit_version",
         "grid", "analysis", "command", "units")
 AXES = ("vsb", "vds", "vgs")
+LAYOUT = ("vsb", "vds", "quantity", "vgs")  # axes of the data file
+DTYPE = np.dtype("<f4")
 STENCIL = 4  # cubic across VDS and VSB
 SAME = 1e-9
-PATTERN = "*_*C_*V_L*.npz"  # file names of the tables
+PATTERN = "*_*C_*V_L*.npy"  # data files of the tables, each with its .json beside it
 
 
 class TableError(ValueError):
@@ -53,11 +56,7 @@ class Point:
     sfl: float  # A^2/Hz/um, flicker at 1 Hz
 
 
-def check(arrays, meta, name):
-    """Raise TableError unless the arrays and metadata form a whole table."""
-    missing = [key for key in (*QUANTITIES, *AXES) if key not in arrays]
-    if missing:
-        raise TableError(f"{name}: missing {', '.join(missing)}")
+def _check_meta(meta, name):
     absent = [key for key in META if key not in meta]
     if absent:
         raise TableError(f"{name}: metadata lacks {', '.join(absent)}")
@@ -68,31 +67,96 @@ def check(arrays, meta, name):
     for key in ("device", "section", "kit_version", "command"):
         if not isinstance(meta[key], str):
             raise TableError(f"{name}: metadata {key} is {meta[key]!r}, not text")
+
+
+def _check_axes(axes, meta, name):
+    found = {}
     for key in AXES:
-        values = np.asarray(arrays[key], dtype=float)
+        values = np.asarray(axes[key])
+        if values.dtype.kind not in "iuf":
+            raise TableError(f"{name}: the {key} axis is not a list of numbers")
         if values.ndim != 1 or values.size < 2 or not np.all(np.diff(values) > 0):
             raise TableError(f"{name}: the {key} axis is not a rising list of values")
         if not np.all(np.isfinite(values)) or values[0] != 0:
             raise TableError(f"{name}: the {key} axis must start at 0 V")
+        found[key] = values
+    for key in ("vgs", "vds"):
+        if abs(found[key][-1] - meta["supply_v"]) > 1e-6:
+            raise TableError(f"{name}: the {key} axis does not end at the supply {meta['supply_v']} V")
+
+
+def _check_values(arrays, name, where=""):
+    """Every quantity finite, ID and cgg positive; arrays are (VSB, VDS, VGS) without the VDS = 0 row."""
+    for key in QUANTITIES:
+        if not np.all(np.isfinite(arrays[key])):
+            raise TableError(f"{name}: {key} holds values that are not finite{where}")
+    if np.any(arrays["id"] <= 0):
+        raise TableError(f"{name}: ID is not positive at every VDS above 0{where}")
+    if np.any(arrays["cgg"] <= 0):
+        raise TableError(f"{name}: cgg is not positive everywhere{where}")
+
+
+def _check_form(arrays, meta, name):
+    missing = [key for key in (*QUANTITIES, *AXES) if key not in arrays]
+    if missing:
+        raise TableError(f"{name}: missing {', '.join(missing)}")
+    _check_meta(meta, name)
+    _check_axes(arrays, meta, name)
     shape = tuple(len(arrays[key]) for key in AXES)
     for key in QUANTITIES:
         values = np.asarray(arrays[key])
         if values.shape != shape:
             raise TableError(f"{name}: {key} has shape {values.shape}, expected {shape}")
-        if not np.all(np.isfinite(values)):
+
+
+def check(arrays, meta, name):
+    """Raise TableError unless the arrays and metadata form a whole table."""
+    _check_form(arrays, meta, name)
+    values = {key: np.asarray(arrays[key]) for key in QUANTITIES}
+    for key in QUANTITIES:
+        if not np.all(np.isfinite(values[key])):
             raise TableError(f"{name}: {key} holds values that are not finite")
-    conducting = np.asarray(arrays["id"])[:, 1:, :]
-    if np.any(conducting <= 0):
-        raise TableError(f"{name}: ID is not positive at every VDS above 0")
-    if np.any(np.asarray(arrays["cgg"]) <= 0):
-        raise TableError(f"{name}: cgg is not positive everywhere")
-    for key in ("vgs", "vds"):
-        if abs(arrays[key][-1] - meta["supply_v"]) > 1e-6:
-            raise TableError(f"{name}: the {key} axis does not end at the supply {meta['supply_v']} V")
+    _check_values({key: value[:, 1:, :] for key, value in values.items()}, name)
 
 
-# One Table per file and modification for the whole process: a table holds about 50 MB, and the
-# walk reads each of the 100 tables many times and from several models.
+def write(path, arrays, meta):
+    """Store a table at single precision, checked as stored, with its metadata and axes beside it.
+
+    Both files are written in a staging folder and read back before they are renamed, the data
+    file last, so a failed write leaves no table.
+    """
+    path = Path(path)
+    _check_form(arrays, meta, path.name)
+    values = np.stack([np.asarray(arrays[key], dtype=DTYPE) for key in QUANTITIES], axis=2)
+    stored = {key: values[:, :, index, :] for index, key in enumerate(QUANTITIES)}
+    check({**stored, **{key: arrays[key] for key in AXES}}, meta, path.name)
+    header = {"layout": LAYOUT, "quantities": QUANTITIES,
+              "axes": {key: [float(value) for value in arrays[key]] for key in AXES}, "meta": meta}
+
+    staging = path.parent / f".{path.stem}.partial"
+    data, sidecar = staging / path.name, (staging / path.name).with_suffix(".json")
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        np.save(data, values, allow_pickle=False)
+        sidecar.write_text(json.dumps(header, indent=1))
+        read(data)
+        os.replace(sidecar, path.with_suffix(".json"))
+        os.replace(data, path)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return path
+
+
+def remove(path):
+    """A table's data file and its metadata deleted, where they exist."""
+    path = Path(path)
+    path.unlink(missing_ok=True)
+    path.with_suffix(".json").unlink(missing_ok=True)
+
+
+# One Table per file and modification for the whole process. A Table maps its data file and reads
+# only the slices that its lookups need, so it holds a few MB at most.
 LOADED = {}
 
 
@@ -100,30 +164,57 @@ def load(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table file {path}")
-    stat = path.stat()
-    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    stamps = tuple((stat.st_mtime_ns, stat.st_size)
+                   for stat in (candidate.stat() for candidate in (path, path.with_suffix(".json"))
+                                if candidate.is_file()))
+    key = (str(path.resolve()), stamps)
     if key not in LOADED:
         LOADED[key] = read(path)
     return LOADED[key]
 
 
 def read(path):
-    """A table read from its file and checked, not kept."""
+    """A table opened from its files, with its header, shape, metadata and axes checked.
+
+    The values themselves were checked when the table was written, and each lookup checks the
+    slice it reads. Reading every value here would page the whole table into memory.
+    """
+    path = Path(path)
     try:
-        with np.load(path, allow_pickle=False) as data:
-            arrays = {key: np.array(data[key]) for key in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        values = np.lib.format.open_memmap(path, mode="r")
+    except (OSError, ValueError, EOFError) as error:
         raise TableError(f"{path} is not a readable table: {error}") from error
-    if "meta" not in arrays:
-        raise TableError(f"{path} has no metadata")
+    sidecar = path.with_suffix(".json")
     try:
-        meta = json.loads(str(arrays.pop("meta")))
-    except json.JSONDecodeError as error:
-        raise TableError(f"{path}: garbled metadata: {error}") from error
-    if not isinstance(meta, dict):
-        raise TableError(f"{path}: garbled metadata")
-    check(arrays, meta, path)
-    return Table(path, meta, arrays)
+        header = json.loads(sidecar.read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path} has no metadata ({sidecar.name} is missing)") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: garbled metadata in {sidecar.name}: {error}") from error
+    if not isinstance(header, dict) or not all(isinstance(header.get(key), kind) for key, kind in (
+            ("meta", dict), ("axes", dict), ("quantities", list), ("layout", list))):
+        raise TableError(f"{path}: garbled metadata in {sidecar.name}")
+    if tuple(header["layout"]) != LAYOUT:
+        raise TableError(f"{path}: data laid out as {header['layout']}, not {list(LAYOUT)}")
+
+    quantities, axes, meta = header["quantities"], header["axes"], header["meta"]
+    missing = [key for key in QUANTITIES if key not in quantities] + [key for key in AXES if key not in axes]
+    if missing:
+        raise TableError(f"{path}: missing {', '.join(missing)}")
+    for key in AXES:
+        if not isinstance(axes[key], list) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) for value in axes[key]):
+            raise TableError(f"{path}: the {key} axis is not a list of numbers")
+    _check_meta(meta, path)
+    _check_axes(axes, meta, path)
+    if values.dtype != DTYPE or not values.flags.c_contiguous:
+        raise TableError(f"{path}: the data are {values.dtype} in "
+                         f"{'C' if values.flags.c_contiguous else 'Fortran'} order, not {DTYPE} in C order")
+    shape = (len(axes["vsb"]), len(axes["vds"]), len(quantities), len(axes["vgs"]))
+    if values.shape != shape:
+        raise TableError(f"{path}: the data have shape {values.shape}, expected {shape}")
+    index = {key: quantities.index(key) for key in QUANTITIES}
+    return Table(path, meta, axes, values, index)
 
 
 def key(device, section, temp, supply):
@@ -131,7 +222,7 @@ def key(device, section, temp, supply):
 
 
 def table_name(device, section, temp, supply, length):
-    return f"{key(device, section, temp, supply)}_L{length:g}.npz"
+    return f"{key(device, section, temp, supply)}_L{length:g}.npy"
 
 
 def _condition(temp, supply):
@@ -163,7 +254,7 @@ def find(folder, device, length, section, temp, supply):
                              f"{_condition(table.temp, table.supply)}, not what its name says")
         return table
 
-    others = [table for table in map(load, sorted(folder.glob(f"{device}_{section}_*C_*V_L*.npz")))
+    others = [table for table in map(load, sorted(folder.glob(f"{device}_{section}_*C_*V_L*.npy")))
               if table.device == device and table.section == section]
     found = sorted({(table.temp, table.supply) for table in others if abs(table.length - length) < SAME})
     if found:
@@ -213,7 +304,7 @@ def _stencil(values, x, name, low):
 
 
 class Table:
-    def __init__(self, path, meta, arrays):
+    def __init__(self, path, meta, axes, values, index):
         self.path = Path(path)
         self.meta = meta
         self.device = meta["device"]
@@ -222,13 +313,31 @@ class Table:
         self.temp = float(meta["temp_c"])
         self.supply = float(meta["supply_v"])
         self.width = float(meta["width_um"])
-        self.vsb, self.vds, self.vgs = (np.asarray(arrays[key], dtype=float) for key in AXES)
-        data = {key: np.asarray(arrays[key], dtype=float) for key in QUANTITIES}
+        self.vsb, self.vds, self.vgs = (np.asarray(axes[key], dtype=float) for key in AXES)
+        self.values = values  # (VSB, VDS, quantity, VGS), mapped
+        self.index = index
+        self.data = {key: values[:, :, column, :] for key, column in index.items()}
 
-        # Every quantity is kept in the form that varies smoothly with VGS, VDS and VSB. The
-        # current and the noise densities span many decades, so they are interpolated as logs.
+    def __repr__(self):
+        return (f"Table({self.device}, L {self.length:g} um, {self.section}, {self.temp:g} C, "
+                f"{self.supply:g} V, {self.path.name})")
+
+    def _where(self, vds, vsb):
+        return f"at VDS {vds:g} V, VSB {vsb:g} V ({self.path.name})"
+
+    def _smooth_curve(self, vds, vsb):
+        """Smooth quantities against VGS at a VDS and VSB, cubic across the grid's VDS and VSB."""
+        # The VDS = 0 row carries no current, so a lookup starts at the grid's second VDS.
+        rows, row_weights = _stencil(self.vsb, vsb, "VSB", 0)
+        columns, column_weights = _stencil(self.vds, vds, "VDS", 1)
+        block = np.array(self.values[rows[0]:rows[-1] + 1, columns[0]:columns[-1] + 1], dtype=float)
+        data = {key: block[:, :, column] for key, column in self.index.items()}
+        _check_values(data, self.path.name, f" near VDS {vds:g} V, VSB {vsb:g} V")
+
+        # Every quantity is interpolated in the form that varies smoothly with VGS, VDS and VSB.
+        # The current and the noise densities span many decades, so they are interpolated as logs.
         with np.errstate(divide="ignore", invalid="ignore"):
-            self.smooth = {
+            smooth = {
                 "log_id": np.log(data["id"]),
                 "gmid": data["gm"] / data["id"],
                 "log_gds": np.log(data["gds"]),
@@ -243,28 +352,8 @@ class Table:
                 "log_sid": np.log(data["sid"]),
                 "log_sfl": np.log(data["sfl"]),
             }
-        self.data = data
-
-    def __repr__(self):
-        return (f"Table({self.device}, L {self.length:g} um, {self.section}, {self.temp:g} C, "
-                f"{self.supply:g} V, {self.path.name})")
-
-    def _where(self, vds, vsb):
-        return f"at VDS {vds:g} V, VSB {vsb:g} V ({self.path.name})"
-
-    def _smooth_curve(self, vds, vsb):
-        """Smooth quantities against VGS at a VDS and VSB, cubic across the grid's VDS and VSB."""
-        # The VDS = 0 row carries no current, so a lookup starts at the grid's second VDS.
-        rows, row_weights = _stencil(self.vsb, vsb, "VSB", 0)
-        columns, column_weights = _stencil(self.vds, vds, "VDS", 1)
-        curve = {}
-        for key, values in self.smooth.items():
-            total = 0.0
-            for i, row_weight in zip(rows, row_weights):
-                for j, column_weight in zip(columns, column_weights):
-                    total = total + row_weight * column_weight * values[i, j]
-            curve[key] = total
-        return curve
+            weights = np.outer(row_weights, column_weights)
+            return {key: np.tensordot(weights, value, axes=2) for key, value in smooth.items()}
 
     def _branch(self, curve, vds, vsb):
         """Indices from the gm/ID peak up the VGS axis while gm/ID keeps falling."""

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bugsizer import characterise, mismatch, ngspice  # noqa: E402
+from bugsizer import characterise, mismatch, ngspice, tables  # noqa: E402
 
 COMMAND = ["characterise", "--device", "sg13_hv_nmos,sg13_hv_pmos", "--L", "0.45,1,2,4",
            "--corners", "mos_tt,mos_ss,mos_ff,mos_sf"]
@@ -43,7 +43,7 @@ def main():
         subprocess.run([str(ROOT / ".venv" / "bin" / "bugsizer"), *COMMAND, "--out", f"{scratch}/tables",
                         "--workers", str(args.workers)], check=True, stdout=subprocess.DEVNULL)
         full = time.perf_counter() - start
-        runs = len(list(Path(scratch, "tables").glob("*.npz"))) + 2 * len(mismatch.GEOMETRIES)
+        runs = len(list(Path(scratch, "tables").glob(tables.PATTERN))) + 2 * len(mismatch.GEOMETRIES)
 
     print(f"command = bugsizer {' '.join(COMMAND)} --workers {args.workers}")
     print(f"full_s = {full:.1f}")

@@ -40,8 +40,8 @@ class FitError(ValueError):
 class FollowerBias(GmId):
     """The gm/ID model's follower bias at the locked corners.
 
-    GmId.__init__ is skipped because it loads every table of every corner (about 9 s), and
-    bias() reads only the table folder and the locked corners.
+    GmId.__init__ is skipped because it reads the walk's choices and opens every table of every
+    corner, and bias() reads only the table folder and the locked corners.
     """
 
     def __init__(self, folder):

@@ -23,7 +23,8 @@ def run(folder, device, length, section, **options):
 
 
 def tables_in(folder):
-    return sorted(folder.glob("*.npz")) + sorted(folder.glob(".*partial"))
+    """Table files, their metadata and staging folders; a run's own folder lies under runs."""
+    return sorted(folder.glob("*.npy")) + sorted(folder.glob("*.json")) + sorted(folder.glob(".*partial"))
 
 
 @pytest.fixture(scope="module")
@@ -198,7 +199,7 @@ def test_stepped_vds_grid_that_misses(tmp_path, fine, message):
 
 def test_table_name_and_metadata(nmos_ss):
     (path,), command = nmos_ss
-    assert path.name == "sg13_hv_nmos_mos_ss_125C_3V_L0.45.npz"
+    assert path.name == "sg13_hv_nmos_mos_ss_125C_3V_L0.45.npy"
     meta = tables.load(path).meta
     assert (meta["device"], meta["section"], meta["length_um"]) == ("sg13_hv_nmos", "mos_ss", 0.45)
     assert (meta["temp_c"], meta["supply_v"], meta["width_um"]) == (125, 3.0, 10)
@@ -215,9 +216,9 @@ def test_table_name_and_metadata(nmos_ss):
 def test_section_at_two_conditions(nmos_ff_ss):
     """Two tables of mos_ff at their own conditions, one of mos_ss for its two corners."""
     folder, paths = nmos_ff_ss
-    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_ff_-40C_3.3V_L1.npz",
-                                             "sg13_hv_nmos_mos_ff_125C_3V_L1.npz",
-                                             "sg13_hv_nmos_mos_ss_125C_3V_L1.npz"]
+    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_ff_-40C_3.3V_L1.npy",
+                                             "sg13_hv_nmos_mos_ff_125C_3V_L1.npy",
+                                             "sg13_hv_nmos_mos_ss_125C_3V_L1.npy"]
     stamps = [(meta["section"], meta["temp_c"], meta["supply_v"])
               for meta in (tables.load(path).meta for path in paths)]
     assert stamps == [("mos_ff", -40, 3.3), ("mos_ff", 125, 3.0), ("mos_ss", 125, 3.0)]
@@ -237,8 +238,8 @@ def test_plot_per_condition(nmos_ff_ss):
 
 def test_temperature_crossing_names_the_table(tmp_path):
     paths = run(tmp_path, "sg13_hv_pmos", 1, "mos_ff", temp=27)
-    assert [path.name for path in paths] == ["sg13_hv_pmos_mos_ff_27C_3.3V_L1.npz",
-                                             "sg13_hv_pmos_mos_ff_27C_3V_L1.npz"]
+    assert [path.name for path in paths] == ["sg13_hv_pmos_mos_ff_27C_3.3V_L1.npy",
+                                             "sg13_hv_pmos_mos_ff_27C_3V_L1.npy"]
     assert [(table.temp, table.supply) for table in map(tables.load, paths)] == [(27, 3.3), (27, 3.0)]
 
 
@@ -367,8 +368,8 @@ def test_progress_line_per_run_and_plot(tmp_path):
     lines = []
     paths = characterise.characterise(["sg13_hv_nmos"], [1, 2], ["mos_tt"], folder=tmp_path,
                                       workers=2, grid=SMALL, progress=lines.append)
-    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz",
-                                             "sg13_hv_nmos_mos_tt_27C_3.3V_L2.npz"]
+    assert [path.name for path in paths] == ["sg13_hv_nmos_mos_tt_27C_3.3V_L1.npy",
+                                             "sg13_hv_nmos_mos_tt_27C_3.3V_L2.npy"]
     assert len(lines) == 2 and all(str(tmp_path) in line and "27 C 3.3 V" in line for line in lines)
     picture, = characterise.plot(tmp_path)
     assert picture.name == "sg13_hv_nmos_mos_tt_27C_3.3V.png"

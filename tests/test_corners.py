@@ -307,7 +307,7 @@ def test_gbw_just_past_the_reach_is_refused(sized, monkeypatch):
 # TABLE LOOKUPS
 @pytest.fixture(scope="module")
 def table():
-    return tables.load(TABLES / "sg13_hv_nmos_mos_ss_125C_3V_L1.npz")
+    return tables.load(TABLES / "sg13_hv_nmos_mos_ss_125C_3V_L1.npy")
 
 
 def looked_up(table, density):
@@ -390,7 +390,7 @@ def spec_file(tmp_path, old, new):
 
 
 def linked_tables(tmp_path, skip=(), swap=None):
-    """A table folder of links to build/tables without some files, and one name pointed at another file."""
+    """A table folder of links to build/tables without some files, and one table pointed at another's files."""
     folder = tmp_path / "tables"
     folder.mkdir()
     for path in TABLES.iterdir():
@@ -398,8 +398,10 @@ def linked_tables(tmp_path, skip=(), swap=None):
             (folder / path.name).symlink_to(path)
     if swap:
         name, other = swap
-        (folder / name).unlink()
-        (folder / name).symlink_to(TABLES / other)
+        for suffix in (".npy", ".json"):
+            link = (folder / name).with_suffix(suffix)
+            link.unlink()
+            link.symlink_to((TABLES / other).with_suffix(suffix))
     return folder
 
 
@@ -435,15 +437,15 @@ def test_garbled_choice(capsys, tmp_path, old, new, message):
 
 
 def test_table_missing_for_one_corner(capsys, tmp_path):
-    folder = linked_tables(tmp_path, skip={"sg13_hv_pmos_mos_ss_125C_3V_L1.npz"})
+    folder = linked_tables(tmp_path, skip={"sg13_hv_pmos_mos_ss_125C_3V_L1.npy"})
     code, error = size(capsys, tmp_path, params=choices_file(tmp_path, folder))
     assert code == 2
     assert f"no sg13_hv_pmos mos_ss table for L 1 um in {folder}" in error
 
 
 def test_table_at_the_wrong_temperature(capsys, tmp_path):
-    name = "sg13_hv_nmos_mos_ff_-40C_3.3V_L1.npz"
-    folder = linked_tables(tmp_path, swap=(name, "sg13_hv_nmos_mos_ff_125C_3V_L1.npz"))
+    name = "sg13_hv_nmos_mos_ff_-40C_3.3V_L1.npy"
+    folder = linked_tables(tmp_path, swap=(name, "sg13_hv_nmos_mos_ff_125C_3V_L1.npy"))
     code, error = size(capsys, tmp_path, params=choices_file(tmp_path, folder))
     assert code == 2
     assert f"{folder / name} holds sg13_hv_nmos mos_ff L 1 um at 125 C and 3 V, not what its name says" in error

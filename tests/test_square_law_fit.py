@@ -200,8 +200,8 @@ def linked(tmp_path):
 
 
 @pytest.mark.parametrize("name, content, message", [
-    ("sg13_hv_nmos_mos_tt_27C_3.3V_L2.npz", None, "no sg13_hv_nmos mos_tt table for L 2 um"),
-    ("sg13_hv_pmos_mos_tt_27C_3.3V_L0.6.npz", b"not a table", "is not a readable table"),
+    ("sg13_hv_nmos_mos_tt_27C_3.3V_L2.npy", None, "no sg13_hv_nmos mos_tt table for L 2 um"),
+    ("sg13_hv_pmos_mos_tt_27C_3.3V_L0.6.npy", b"not a table", "is not a readable table"),
     ("sg13_hv_pmos_mismatch.json", None, "there is no mismatch fit"),
     ("sg13_hv_nmos_mismatch.json", b"{", "is not a mismatch fit"),
     ("sg13_hv_nmos_mismatch.json", "sg13_hv_pmos_mismatch.json", "holds the fit of sg13_hv_pmos, not sg13_hv_nmos"),

@@ -33,9 +33,19 @@ def capacitances(x, vds, vsb):
     }
 
 
-def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0, supply=3.3,
-          leakage=0.0, upturn=False, name=None, vds=None, **changes):
-    """A table of a smooth long-channel model (EKV form), by default on a uniform 50 mV VDS grid."""
+def save(path, arrays, meta, axes=None, quantities=tables.QUANTITIES, layout=tables.LAYOUT, dtype=np.float32):
+    """A table's two files written as the format lays them out, with no check on the way."""
+    values = np.stack([np.asarray(arrays[key], dtype=dtype) for key in quantities], axis=2)
+    np.save(path, values)
+    header = {"layout": list(layout), "quantities": list(quantities), "meta": meta,
+              "axes": {key: [float(value) for value in arrays[key]] for key in tables.AXES}}
+    header["axes"].update(axes or {})
+    path.with_suffix(".json").write_text(json.dumps(header))
+    return path
+
+
+def model(temp=27.0, supply=3.3, leakage=0.0, upturn=False, vds=None):
+    """Arrays of a smooth long-channel model (EKV form), by default on a uniform 50 mV VDS grid."""
     thermal = BOLTZMANN * (temp + 273.15) / CHARGE
     vgs = np.linspace(0, supply, int(round(supply / 0.025)) + 1)
     if vds is None:
@@ -50,22 +60,30 @@ def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0
     if upturn:
         gm = gm * (1 + 40 * np.clip(g - 2.8, 0, None) ** 2)
     current = DENSITY * soft ** 2 * shape + leakage
-    arrays = {
+    return {
         "vgs": vgs, "vds": vds, "vsb": vsb,
         "id": current, "gm": gm, "gds": DENSITY * soft ** 2 * 0.05 + 1e-15, "gmb": 0.2 * gm,
         **capacitances(x, d, b),
         "vth": threshold(b) + 0.0 * g, "vdsat": 2 * thermal * (1 + soft),
         "sid": 4 * BOLTZMANN * (temp + 273.15) * 0.7 * gm + 1e-40, "sfl": 1e-20 * gm ** 2 / (gm + 1e-9),
     }
-    meta = {"device": device, "length_um": length, "section": section, "temp_c": temp,
+
+
+def metadata(device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0, supply=3.3):
+    return {"device": device, "length_um": length, "section": section, "temp_c": temp,
             "supply_v": supply, "width_um": 10.0, "kit_version": "test", "grid": {},
             "analysis": "model", "command": "test", "units": tables.UNITS}
+
+
+def write(folder, device="sg13_hv_nmos", section="mos_tt", temp=27.0, length=1.0, supply=3.3,
+          leakage=0.0, upturn=False, name=None, vds=None, axes=None, **changes):
+    """A table of the model; changes replace metadata or quantities, axes replace the stored axes only."""
+    arrays = model(temp, supply, leakage, upturn, vds)
+    meta = metadata(device, section, temp, length, supply)
     for key, value in changes.items():
         (meta if key in meta else arrays)[key] = value
     path = folder / (name or tables.table_name(device, section, temp, supply, length))
-    with open(path, "wb") as handle:
-        np.savez(handle, meta=np.array(json.dumps(meta)), **arrays)
-    return path
+    return save(path, arrays, meta, axes)
 
 
 def inversion(gmid, temp=27.0):
@@ -164,8 +182,8 @@ def test_length_without_table(tmp_path):
 
 
 def test_name_carries_the_supply():
-    assert tables.table_name("sg13_hv_nmos", "mos_ff", 125, 3.0, 1) == "sg13_hv_nmos_mos_ff_125C_3V_L1.npz"
-    assert tables.table_name("sg13_hv_pmos", "mos_ff", -40, 3.3, 0.45) == "sg13_hv_pmos_mos_ff_-40C_3.3V_L0.45.npz"
+    assert tables.table_name("sg13_hv_nmos", "mos_ff", 125, 3.0, 1) == "sg13_hv_nmos_mos_ff_125C_3V_L1.npy"
+    assert tables.table_name("sg13_hv_pmos", "mos_ff", -40, 3.3, 0.45) == "sg13_hv_pmos_mos_ff_-40C_3.3V_L0.45.npy"
 
 
 @pytest.mark.parametrize("order", [("ff", "ff_hot"), ("ff_hot", "ff")])
@@ -202,7 +220,7 @@ def test_corner_without_its_table(tmp_path):
 
 def test_corner_with_a_garbled_table(tmp_path):
     (tmp_path / tables.table_name("sg13_hv_nmos", "mos_sf", 125, 3.3, 1.0)).write_bytes(b"PK\x03\x04 not a table")
-    with pytest.raises(tables.TableError, match="sg13_hv_nmos_mos_sf_125C_3.3V_L1.npz is not a readable table"):
+    with pytest.raises(tables.TableError, match="sg13_hv_nmos_mos_sf_125C_3.3V_L1.npy is not a readable table"):
         tables.for_corner(tmp_path, "sg13_hv_nmos", 1.0, "sf_hot")
 
 
@@ -304,7 +322,7 @@ def test_gmid_not_positive(tmp_path):
 # GARBLED FILES
 
 def test_garbled_file(tmp_path):
-    path = tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz"
+    path = tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npy"
     path.write_bytes(b"PK\x03\x04 not a table")
     with pytest.raises(tables.TableError, match="not a readable table"):
         tables.load(path)
@@ -319,34 +337,130 @@ def test_truncated_file(tmp_path):
 
 def test_missing_file(tmp_path):
     with pytest.raises(tables.TableError, match="no table file"):
-        tables.load(tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npz")
+        tables.load(tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npy")
+
+
+def test_missing_metadata_file(tmp_path):
+    path = write(tmp_path)
+    path.with_suffix(".json").unlink()
+    with pytest.raises(tables.TableError, match=r"has no metadata \(sg13_hv_nmos_mos_tt_27C_3.3V_L1.json is missing\)"):
+        tables.load(path)
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"gds": np.zeros(3)}, "gds has shape"),
+    ({"axes": {"vgs": list(np.linspace(0, 3.3, 67))}},
+     r"the data have shape \(13, 67, 18, 133\), expected \(13, 67, 18, 67\)"),
     ({"temp_c": "hot"}, "temp_c is 'hot', not a number"),
-    ({"vsb": np.array([0.0, 0.6, 0.4] + [1.2] * 10)}, "vsb axis is not a rising list"),
+    ({"axes": {"vsb": [0.0, 0.6, 0.4] + [1.2] * 10}}, "vsb axis is not a rising list"),
+    ({"axes": {"vds": "0 to 3.3"}}, "vds axis is not a list of numbers"),
+    ({"axes": {"vgs": ["0", "3.3"]}}, "vgs axis is not a list of numbers"),
+    ({"axes": {"vsb": [0.0, True]}}, "vsb axis is not a list of numbers"),
 ])
 def test_incomplete_or_garbled_content(tmp_path, changes, message):
     with pytest.raises(tables.TableError, match=message):
         tables.load(write(tmp_path, **changes))
 
 
-def test_value_not_finite(tmp_path):
-    table = tables.load(write(tmp_path))
-    data = dict(table.data, cgd=table.data["cgd"].copy())
-    data["cgd"][3, 4, 5] = np.inf
-    with pytest.raises(tables.TableError, match="cgd holds values that are not finite"):
-        tables.load(write(tmp_path, name="inf.npz", **{"cgd": data["cgd"]}))
+@pytest.mark.parametrize("options, message", [
+    ({"dtype": np.float64}, "the data are float64 in C order, not float32 in C order"),
+    ({"layout": ("vsb", "vds", "vgs", "quantity")}, "data laid out as"),
+])
+def test_data_of_another_kind(tmp_path, options, message):
+    path = tmp_path / tables.table_name("sg13_hv_nmos", "mos_tt", 27, 3.3, 1.0)
+    save(path, model(), metadata(), **options)
+    with pytest.raises(tables.TableError, match=message):
+        tables.load(path)
+
+
+def test_data_in_fortran_order(tmp_path):
+    path = write(tmp_path)
+    np.save(path, np.asfortranarray(np.load(path)))
+    with pytest.raises(tables.TableError, match="in Fortran order, not float32 in C order"):
+        tables.load(path)
 
 
 def test_missing_quantity_and_metadata(tmp_path):
-    path = tmp_path / "partial.npz"
-    with open(path, "wb") as handle:
-        np.savez(handle, meta=np.array(json.dumps({"device": "sg13_hv_nmos"})), vgs=np.arange(3.0))
+    path = tmp_path / "sg13_hv_nmos_mos_tt_27C_3.3V_L1.npy"
+    save(path, model(), metadata(), quantities=tables.QUANTITIES[2:])
     with pytest.raises(tables.TableError, match="missing id, gm"):
         tables.load(path)
-    with open(path, "wb") as handle:
-        np.savez(handle, meta=np.array("{not json"), vgs=np.arange(3.0))
+    path.with_suffix(".json").write_text("{not json")
     with pytest.raises(tables.TableError, match="garbled metadata"):
         tables.load(path)
+    path.with_suffix(".json").write_text(json.dumps({"device": "sg13_hv_nmos"}))
+    with pytest.raises(tables.TableError, match="garbled metadata"):
+        tables.load(path)
+
+
+# VALUES, CHECKED AS WRITTEN AND IN EACH LOOKUP'S SLICE
+
+def test_value_not_finite_in_the_slice(tmp_path):
+    """A lookup that reads the bad value is refused, one whose stencil misses it goes on."""
+    arrays = model()
+    arrays["cgd"][3, 4, 5] = np.inf
+    table = tables.load(write(tmp_path, cgd=arrays["cgd"]))
+    with pytest.raises(tables.TableError, match=r"cgd holds values that are not finite near VDS 0.2 V, VSB 0.3 V"):
+        table.at_gmid(10, 0.2, 0.3)
+    with pytest.raises(tables.TableError, match="cgd holds values that are not finite near VDS 0.175 V"):
+        table.curve(0.175, 0.35)
+    assert table.at_gmid(10, 1.0, 0.3).gmid == 10
+    assert table.at_gmid(10, 0.2, 0.8).gmid == 10
+
+
+@pytest.mark.parametrize("value, message", [
+    (0.0, "ID is not positive at every VDS above 0 near VDS 1 V"),
+    (-1e-12, "ID is not positive at every VDS above 0 near VDS 1 V"),
+    (np.nan, "id holds values that are not finite near VDS 1 V"),
+])
+def test_current_not_positive_in_the_slice(tmp_path, value, message):
+    arrays = model()
+    arrays["id"][0, 20, 0] = value
+    table = tables.load(write(tmp_path, id=arrays["id"]))
+    with pytest.raises(tables.TableError, match=message):
+        table.reach(1.0, 0.0)
+
+
+def test_writer_checks_every_value(tmp_path):
+    arrays = model()
+    path = tmp_path / tables.table_name("sg13_hv_nmos", "mos_tt", 27, 3.3, 1.0)
+    arrays["cgd"][3, 4, 5] = np.nan
+    with pytest.raises(tables.TableError, match="cgd holds values that are not finite"):
+        tables.write(path, arrays, metadata())
+    arrays = model()
+    arrays["cgg"][7, 30, 0] = 0.0
+    with pytest.raises(tables.TableError, match="cgg is not positive everywhere"):
+        tables.write(path, arrays, metadata())
+    arrays = model()
+    arrays["gds"] = np.zeros(3)
+    with pytest.raises(tables.TableError, match="gds has shape"):
+        tables.write(path, arrays, metadata())
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value, fails", [(3.0e38, False), (3.5e38, True)], ids=["inside", "past"])
+def test_writer_checks_at_the_stored_precision(tmp_path, value, fails):
+    """A value past the single-precision range turns infinite when stored, so it is refused."""
+    arrays = model()
+    arrays["cdd"][1, 2, 3] = value
+    path = tmp_path / tables.table_name("sg13_hv_nmos", "mos_tt", 27, 3.3, 1.0)
+    if fails:
+        with pytest.warns(RuntimeWarning, match="overflow"), \
+                pytest.raises(tables.TableError, match="cdd holds values that are not finite"):
+            tables.write(path, arrays, metadata())
+        assert list(tmp_path.iterdir()) == []
+    else:
+        table = tables.load(tables.write(path, arrays, metadata()))
+        assert table.data["cdd"][1, 2, 3] == pytest.approx(value, rel=1e-7)
+        assert sorted(item.name for item in tmp_path.iterdir()) == [path.with_suffix(".json").name, path.name]
+
+
+def test_written_table_reads_back(tmp_path):
+    arrays = model()
+    path = tables.write(tmp_path / tables.table_name("sg13_hv_nmos", "mos_tt", 27, 3.3, 1.0), arrays, metadata())
+    table = tables.load(path)
+    assert table.values.dtype == np.float32 and isinstance(table.values, np.memmap)
+    for key in tables.QUANTITIES:
+        assert np.array_equal(table.data[key], arrays[key].astype(np.float32)), key
+    for key in tables.AXES:
+        assert np.array_equal(getattr(table, key), arrays[key]), key
+    assert table.meta == metadata()
