@@ -6,7 +6,7 @@ SQUARE = build/square
 SQUARE_PARAMS = tests/cases/sg13g2_square_law.toml
 
 .PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean \
-	square-params square-point verify invgain-plot trim
+	square-params square-point verify invgain-plot trim benchmark-memory
 
 all: signoff
 
@@ -79,6 +79,10 @@ trim: netlist
 
 invgain-plot: netlist
 	$(VENV)/bin/python doc/plot_invgain.py $(BUILD)/miller.spice doc/miller_invgain.png
+
+# Peak memory and wall time of make tables, design and layout, each in a fresh build folder, outside CI
+benchmark-memory: $(BUGSIZER)
+	$(VENV)/bin/python doc/benchmark_memory.py
 
 # COMMITTED VIEWS
 cells: netlist

@@ -17,7 +17,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | command | reads | writes |
 |---|---|---|
-| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners, mismatch fits, plots |
+| `bugsizer characterise --device sg13_hv_nmos,sg13_hv_pmos --L 0.45,0.5,0.6,0.7,0.8,1,1.5,2,3,4 --corners mos_tt,mos_ss,mos_ff,mos_sf` | the kit's models, the locked corners | build/tables: a gm/ID table per device, length and (section, temperature, supply) of the locked corners (single-precision .npy data with its .json metadata), mismatch fits, plots |
 | `bugsizer size miller --spec specs/miller.toml --model square-law --params tests/cases/lecture_params.toml` | specification, process parameters and choices | the printed walk and hypotheses, build/miller/design.toml |
 | `bugsizer size miller --spec specs/miller.toml --model gmid` (`make design`) | specification, the tables of every locked corner, specs/miller-gmid.toml | the printed walk, its hypotheses and predictions at every locked corner, build/miller/design.toml with the inputs' SHA-256 sums |
 | `bugsizer design tests/cases/miller-hand.toml build/miller` (`make hand-point`) | a typed design point | build/miller/design.toml, after checking it |
@@ -28,6 +28,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11` (`make verify`, outside CI) | a design point, the benches | every prediction beside its simulated value and error per corner, the offset sigma over the mismatch samples at tt, build/miller/verify.json, Bode plots and the offset histogram; exit 1 when a run fails |
 | `.venv/bin/python doc/fit_square_law.py build/miller/design.toml build/tables` (`make square-params`) | the walk's design point, the tt tables, the mismatch fits | square-law process parameters of SG13G2 at the walk's bias, tests/cases/sg13g2_square_law.toml |
 | `make hand` (specs/hand/sweep.py) | tests/cases/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
+| `.venv/bin/python doc/benchmark_memory.py` (`make benchmark-memory`, outside CI) | the sources, the kit | peak resident memory and wall time of make tables, make design and make layout, each in a fresh build folder under build/; exit 1 when one passes 1 GB |
 | `make crossings` (doc/crossings.py) | the locked limits, the core | signoff/crossings.toml, `signoff run` of it at every crossing (outside CI), the table of doc/crossings.md |
 
 The netlist writer and the layout generator read the design point independently, so LVS compares two separate paths from the same numbers. The committed schematics in cells/ are generated (`make cells`) and must equal a fresh build (`[[rebuilt]]` in signoff/miller.toml).
