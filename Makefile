@@ -6,7 +6,7 @@ SQUARE = build/square
 SQUARE_PARAMS = tests/cases/sg13g2_square_law.toml
 
 .PHONY: all tables design hand-point netlist layout signoff prelayout hand crossings test cells pictures clean \
-	square-params square-point verify invgain-plot trim benchmark-memory
+	square-params square-point verify invgain-plot trim benchmark-memory cases
 
 all: signoff
 
@@ -83,6 +83,21 @@ invgain-plot: netlist
 # Peak memory and wall time of make tables, design and layout, each in a fresh build folder, outside CI
 benchmark-memory: $(BUGSIZER)
 	$(VENV)/bin/python doc/benchmark_memory.py
+
+# SPECIFICATIONS OF OUR OWN, outside CI
+# Each case of tests/cases/spec_*.toml is walked, drawn and judged after extraction in its own
+# folder; the run's verdict counts for nothing, because the table prints every row's margin.
+CASES = gbw5_cl5 gbw10_cl20 gbw20_cl10
+
+case-%: $(TABLES)
+	$(BUGSIZER) size miller --spec tests/cases/spec_$*.toml --model gmid --out build/cases/$*
+	$(BUGSIZER) netlist build/cases/$*
+	$(BUGSIZER) layout build/cases/$*
+	$(VENV)/bin/python doc/cases.py config $*
+	-signoff run build/cases/$*/signoff.toml --only drc,lvs,pex,spec
+
+cases: $(addprefix case-,$(CASES))
+	$(VENV)/bin/python doc/cases.py table $(CASES)
 
 # COMMITTED VIEWS
 cells: netlist

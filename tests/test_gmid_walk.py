@@ -161,9 +161,9 @@ def test_gm_against_the_follower(walked, follower, corner):
 
 # GBW AND PHASE MARGIN AGAINST THE LOOP BENCH
 LOOP_CASES = [(corner, cload) for corner in ("tt", "ss", "ff") for cload in LOADS]
-GBW_MISS = ("the loop model reads the GBW of the walk's point with the trim DAC 3.0% to 3.2% high against the loop "
+GBW_MISS = ("the loop model reads the GBW of the walk's point with the trim DAC 3.07% to 3.17% high against the loop "
             "bench, past the 3% goal; gm1 alone is 1.6% high at tt")
-GBW_MISSES = {("tt", "10p"), ("tt", "1p"), ("ss", "10p"), ("ss", "1p"), ("ff", "1p")}
+GBW_MISSES = {("tt", "1p"), ("ss", "10p"), ("ss", "1p")}
 
 
 def loop_cases(misses, reason):

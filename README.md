@@ -28,6 +28,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11` (`make verify`, outside CI) | a design point, the benches | every prediction beside its simulated value and error per corner, the offset sigma over the mismatch samples at tt, build/miller/verify.json, Bode plots and the offset histogram; exit 1 when a run fails |
 | `.venv/bin/python doc/fit_square_law.py build/miller/design.toml build/tables` (`make square-params`) | the walk's design point, the tt tables, the mismatch fits | square-law process parameters of SG13G2 at the walk's bias, tests/cases/sg13g2_square_law.toml |
 | `make hand` (specs/hand/sweep.py) | tests/cases/miller-hand.toml, the kit's models | the single-device sweeps of the hand point at every locked corner, RC against 1/gm5 and the RC rule, the offset budget |
+| `make cases` (doc/cases.py, outside CI) | tests/cases/spec_*.toml, the locked limits, the tables | each specification of our own walked, drawn and judged by `signoff run --only drc,lvs,pex,spec` under build/cases, with a limits table made from the locked one and the case's GBW, load, phase margin and supply current; a table of every row's worst figure and margin beside the walk's prediction |
 | `.venv/bin/python doc/benchmark_memory.py` (`make benchmark-memory`, outside CI) | the sources, the kit | peak resident memory and wall time of make tables, make design and make layout, each in a fresh build folder under build/; exit 1 when one passes 1 GB |
 | `make crossings` (doc/crossings.py) | the locked limits, the core | signoff/crossings.toml, `signoff run` of it at every crossing (outside CI), the table of doc/crossings.md |
 

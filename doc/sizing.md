@@ -103,15 +103,33 @@ With `--model gmid` the same walk reads the device tables of every locked corner
 | lengths | 0.45 to 4 um, the ten tabled ones | the area optimum takes the shortest tabled length that gives at least its area |
 | L5, L6 to L8 | 0.8 um, 1 um | M5 short so that C1 stays small; its density is the one that gives VGS5 = VGS3 at tt (review R3) |
 | second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives at least 67 deg with 2.5 |
+| phase margin target | the limit and 6 deg, on the loop model at every corner and load | the extracted block reads 3 to 4 deg under the loop model with the kit's pre_layout flag restored (section Other specifications) |
 | GBW margin | 15% at the slow corner, CC at that corner's section | review R1 asks 10%; the loop model reads about 3% high and the extraction takes 2%, so the first block built with 10% reached only 10.73 MHz at ss (design note, Attempts) |
 | crossover factor | from the loop model at the slow corner | 0.93 on the first pass only |
 | RC | 1.2 times the rule of review R8 and R9 | |
 | designed sigma | 0.8 mV (review R7) | |
 | headroom | 100 mV above VDSAT at 3.0 V and inputs of 1.5 V and 1.65 V | |
+| supply margin | 2% of the limit | kept for the drawing and the extraction; the prediction meets the supply bench within 0.01% |
 
-The model looks every device up at its own terminal voltages: N1 at VGS3, N2 at VGS5, OUT at the common mode, and the pair's source at the common mode plus VSG1 with its bulk at VDD, so the pair sees its real source-bulk voltage (review R5). A device is sized at its slowest corner, the one where its gm/ID at the chosen current density is least. gm1 is sized for the GBW at the corner where the loop model's GBW is least (ss), with CC at that corner's capacitor section and the crossover factor that the loop model finds there. gm5 comes from the second-pole rule with the device load on OUT added to CL, scaled until the rule holds at every corner. The offset takes the threshold and current-factor coefficients fitted per instance, and the width and length draws of each unit at its own bias, the length draw's current change taken from the slope of ln ID against ln L between neighbouring tabled lengths.
+The model looks every device up at its own terminal voltages: N1 at VGS3, N2 at VGS5, OUT at the common mode, and the pair's source at the common mode plus VSG1 with its bulk at VDD, so the pair sees its real source-bulk voltage (review R5). A device is sized at its slowest corner, the one where its gm/ID at the chosen current density is least. gm1 is sized for the GBW at the corner where the loop model's GBW is least (ss), with CC at that corner's capacitor section and the crossover factor that the loop model finds there. gm5 comes from the second-pole rule with the device load on OUT added to CL, scaled until the rule holds at every corner and the loop model's phase margin reaches its target at every corner and load (section Phase margin target). The offset takes the threshold and current-factor coefficients fitted per instance, and the width and length draws of each unit at its own bias, the length draw's current change taken from the slope of ln ID against ln L between neighbouring tabled lengths.
 
-The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ and OUT exactly, with the mirror doublet, RC and CC, Cgd5 and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC and the offset draws go back into the next pass of the walk until they settle within 0.1%, which took 10 passes (about 50 s). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
+The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ and OUT exactly, with the mirror doublet, RC and CC, Cgd5 and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC (carried as RC times gm5, so that it follows gm5 within a pass) and the offset draws go back into the next pass of the walk until they settle within 0.1% (section Settling). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
+
+### Loads
+
+Every rule, hypothesis and prediction that depends on the load takes the specification's CL: CC = CL, the second-pole rule and its reach, the compensation and phase margin rows, the crossover factor and the GBW. The phase margin is also judged at 1 pF, the light load of the locked row. The design point records both as `loads_pf` in its [design] table, and `bugsizer verify` runs the loop bench at those loads and the open-loop, slew and transimpedance runs at the heavier one. A typed point without the record, such as the hand point, is taken at the locked 1 pF and 10 pF.
+
+### Settling
+
+The area optimum picks the shortest tabled length that gives the pair and the mirror their gate area. The width and length draws shrink as the length grows, and the area left for the threshold terms grows with them, so a specification can make the choice alternate. GBW 20 MHz with CL 10 pF does it: at 0.45 um and 1.5 um the draws take 0.57 mV and the next pass needs the area of 0.5 um and 2 um, where the draws take only 0.45 mV and the pass after returns to the shorter lengths. A pass whose lengths return to those of an earlier pass, with other lengths between, has entered such a cycle. From then on we hold L1 and L3 at the longest of the cycle, because that state meets the offset budget with its own draws while the shorter one does not. The design point records the held lengths and the pass that held them (held_l1_um, held_l3_um). A walk that has not settled after 20 passes is refused with the figures that still moved, and no design point is written.
+
+### Phase margin target
+
+gm5 is raised above the second-pole rule where the loop model's least phase margin over the corners and both loads falls under the limit plus pm_margin_deg. The step is half a Newton step on the slope of that margin against the size of the second stage, with M5 and M6 grown at their densities and RC following 1/gm5, and at most a factor of 2 either way. The 6 deg cover the model's own error (0.6 deg at 10 pF to 1.6 deg at 1 pF at schematic level, doc/verify.md), the extraction and the pre_layout flag (design review R10). On specs/miller.toml the rule alone leaves 67.3 deg, so the target changes nothing there. With CL 5 pF the mirror doublet sits near three times the GBW and the rule alone left 63.8 deg, so the target grows gm5 by 17%.
+
+### Supply current
+
+The supply row is the worst corner of IB plus M6 and M7 mirrored from M8 by their drawn unit counts at their own VDS (the table's current density at VSG8 and the device's VDS, against M8's), plus the trim DAC. It is held to the limit less supply_margin (2%), so that no point is sized to its limit by a hair. On the walk's point the prediction meets the supply bench within 0.01% at tt and sf_hot (tests/test_gmid_walk.py). The walk's plain sum IB + I0 + I5 read 1.4% low on the 1000 uA point of the review, because its M7 was drawn 1.2% wider than asked and its M6 saw a larger VDS than M8.
 
 The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21, with the 10% GBW margin it had then. With 15% the block draws 451.9 uA and predicts 11.50 MHz at ss (design note, Design point).
 
