@@ -95,6 +95,8 @@ case-%: $(TABLES)
 	$(BUGSIZER) layout build/cases/$*
 	$(VENV)/bin/python doc/cases.py config $*
 	-signoff run build/cases/$*/signoff.toml --only drc,lvs,pex,spec
+	-$(BUGSIZER) prelayout build/signoff/case_$*/netlists/miller.spice --limits build/cases/$*/limits.toml \
+		--out build/cases/$*/prelayout
 
 cases: $(addprefix case-,$(CASES))
 	$(VENV)/bin/python doc/cases.py table $(CASES)

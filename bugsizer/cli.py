@@ -89,7 +89,7 @@ def _size(args):
 
 def _prelayout(args):
     from . import prelayout
-    changed, verdicts = prelayout.check(args.netlist, args.out, workers=args.workers)
+    changed, verdicts = prelayout.check(args.netlist, args.out, workers=args.workers, limits=args.limits)
     print()
     print("| row | limit | worst | corner | CL | margin | status |")
     print("|---|---|---|---|---|---|---|")
@@ -213,6 +213,8 @@ def main(argv=None):
     command = commands.add_parser("prelayout", help="the loop bench on an extracted netlist with pre_layout=1")
     command.add_argument("netlist", help="extracted core, such as build/signoff/miller/netlists/miller.spice")
     command.add_argument("--out", default="build/prelayout", help="run folder (default build/prelayout)")
+    command.add_argument("--limits", default=str(files.LIMITS),
+                         help="limits whose gbw and phase_margin rows are held (default the locked ones)")
     command.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     command.set_defaults(run=_prelayout)
 

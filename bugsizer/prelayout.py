@@ -104,8 +104,8 @@ def judge(figures, found_rows):
     return verdicts
 
 
-def check(netlist, folder, workers=None, progress=print):
-    """The loop bench at every locked corner on an extracted netlist with pre_layout=1."""
+def check(netlist, folder, workers=None, progress=print, limits=LIMITS):
+    """The loop bench at every locked corner on an extracted netlist with pre_layout=1, at the rows' loads."""
     netlist, folder = Path(netlist), Path(folder)
     if not netlist.is_file():
         raise CheckError(f"{netlist} is missing: run signoff first, which extracts it")
@@ -115,7 +115,7 @@ def check(netlist, folder, workers=None, progress=print):
     restored.write_text(text)
     progress(f"{netlist}: pre_layout=0 set to 1 on {changed} MOS instances, written to {restored}")
 
-    found_rows = rows()
+    found_rows = rows(limits)
     loads = sorted({load for row in found_rows for load in row.loads})
     jobs = [(corner, load) for corner in locked_corners() for load in loads]
 

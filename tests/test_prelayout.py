@@ -90,6 +90,15 @@ def test_rows_come_from_the_locked_limits():
     assert (margin.figure, margin.limit, margin.loads) == ("pm_deg", 60, ("1p", "10p"))
 
 
+def test_rows_of_a_case_take_its_load(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "analog"\n[[spec]]\nname = "gbw"\nfigure = "loop.gbw_mhz"\nmin = 20\n'
+                      'at = {cload = "20p"}\n[[spec]]\nname = "phase_margin"\nfigure = "loop.pm_deg"\nmin = 60\n'
+                      'at = {cload = ["1p", "20p"]}\n')
+    gbw, margin = prelayout.rows(limits)
+    assert (gbw.limit, gbw.loads, margin.loads) == (20, ("20p",), ("1p", "20p"))
+
+
 def test_limits_without_the_loop_rows_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('kind = "analog"\n[[spec]]\nname = "gbw"\nfigure = "loop.gbw_mhz"\nmin = 10\n')
