@@ -22,7 +22,7 @@ WIDTH_UM = 10.0
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
 OPERATING_POINT = {
     "id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb",
-    "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd", "css": "css",
+    "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "css": "css",
     "cgsol": "cgsol", "cgdol": "cgdol", "cgbol": "lp_cgbov", "cjd": "cjd", "cjs": "cjs",
     "vth": "vth", "vdsat": "vdss", "sid": "sid", "sfl": "sfl",
 }

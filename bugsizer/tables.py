@@ -11,13 +11,13 @@ from scipy.optimize import brentq
 
 from .files import locked_corners
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css",
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "css",
               "cgsol", "cgdol", "cgbol", "cjd", "cjs", "vth", "vdsat", "sid", "sfl")
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css",
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "css",
              "cgsol", "cgdol", "cgbol", "cjd", "cjs", "sid", "sfl")
 UNITS = {
     "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um",
-    **{name: "F/um" for name in ("cgg", "cgs", "cgd", "cdd", "css",
+    **{name: "F/um" for name in ("cgg", "cgs", "cgd", "cdg", "cdd", "css",
                                  "cgsol", "cgdol", "cgbol", "cjd", "cjs")},
     "vth": "V", "vdsat": "V", "sid": "A^2/Hz/um", "sfl": "A^2/Hz/um at 1 Hz",
     "vgs": "V", "vds": "V", "vsb": "V",
@@ -50,6 +50,7 @@ class Point:
     cgg: float  # F/um, intrinsic and gate overlaps to source, drain and bulk
     cgs: float  # F/um, intrinsic and source overlap
     cgd: float  # F/um, intrinsic and drain overlap
+    cdg: float  # F/um, intrinsic and drain overlap, -dQd/dVg
     cdd: float  # F/um, intrinsic, drain overlap and drain junction
     css: float  # F/um, intrinsic, source overlap and source junction
     sid: float  # A^2/Hz/um, thermal
@@ -345,6 +346,7 @@ class Table:
                 "cgg": data["cgg"] + data["cgsol"] + data["cgdol"] + data["cgbol"],
                 "cgs": data["cgs"] + data["cgsol"],
                 "cgd": data["cgd"] + data["cgdol"],
+                "cdg": data["cdg"] + data["cgdol"],
                 "cdd": data["cdd"] + data["cgdol"] + data["cjd"],
                 "css": data["css"] + data["cgsol"] + data["cjs"],
                 "vth": data["vth"],
@@ -391,6 +393,7 @@ class Table:
             "cgg": values["cgg"],
             "cgs": values["cgs"],
             "cgd": values["cgd"],
+            "cdg": values["cdg"],
             "cdd": values["cdd"],
             "css": values["css"],
             "sid": np.exp(values["log_sid"]),

@@ -36,11 +36,11 @@ FREQUENCY = 1e3  # Hz
 AC_LENGTH, AC_CORNER = 1.0, "tt"
 AC_VGS, AC_VDS, AC_VSB = 1.0, 1.5, 0.0  # V, magnitudes, on the table's grid
 BOUND = 0.01  # lookup against the direct sweep, every quantity in both groups
-AC_BOUND = 0.05  # cdd and css against the AC currents
-VARIABLES = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "css", "cgsol", "cgdol", "lp_cgbov",
+AC_BOUND = 0.05  # cdd, css and cdg against the AC currents
+VARIABLES = ("ids", "gm", "gds", "cgg", "cgd", "cdg", "cdd", "css", "cgsol", "cgdol", "lp_cgbov",
              "cjd", "cjs", "vdss", "sid", "sfl")
 QUANTITIES = {"density": "ID/W", "vgs": "VGS", "gain": "gm/gds", "ft": "fT", "cgg": "cgg",
-              "cgd": "cgd", "cdd": "cdd", "css": "css", "sid": "sid", "sfl": "sfl"}
+              "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "css": "css", "sid": "sid", "sfl": "sfl"}
 GROUPS = {"saturation": f"VDS >= VDSAT + {MARGIN * 1000:g} mV",
           "near_vdsat": f"VDS within {MARGIN * 1000:g} mV of VDSAT"}
 TRACE = re.compile(r"@n\.xm1\.n\w+\[(\w+)\]")
@@ -163,6 +163,7 @@ def compare(job):
             "density": value["ids"], "vgs": vgs, "gain": value["gm"] / value["gds"],
             "ft": value["gm"] / (2 * math.pi * cgg), "cgg": cgg,
             "cgd": value["cgd"] + value["cgdol"],
+            "cdg": value["cdg"] + value["cgdol"],
             "cdd": value["cdd"] + value["cgdol"] + value["cjd"],
             "css": value["css"] + value["cgsol"] + value["cjs"],
             "sid": value["sid"], "sfl": value["sfl"],
@@ -202,7 +203,7 @@ def compare(job):
     return counts, worst
 
 
-# AC CURRENTS AGAINST CDD AND CSS
+# AC CURRENTS AGAINST CDD, CSS AND CDG
 
 def ac_deck(device, section, temp):
     sign = sign_of(device)
@@ -212,7 +213,7 @@ def ac_deck(device, section, temp):
             f".lib cornerMOShv.lib {section}\n"
             f".temp {temp:g}\n"
             f"vd d 0 dc {sign * AC_VDS:g} ac 1\n"
-            f"vg g 0 dc {sign * AC_VGS:g}\n"
+            f"vg g 0 dc {sign * AC_VGS:g} ac 0\n"
             "vs s 0 dc 0 ac 0\n"
             f"vb b 0 dc {-sign * AC_VSB:g}\n"
             f"xm1 d g s b {device} w={WIDTH:g}u l={AC_LENGTH:g}u ng=1\n"
@@ -230,6 +231,15 @@ def ac_deck(device, section, temp):
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
             f"let source = abs(imag(i(vs))) / (2 * pi * {FREQUENCY:g})\n"
             "print source\n"
+            # The gate resistance delays the channel current behind the gate step and adds gm Rg Cgg
+            # to the drain current, so it is taken out for the cdg run.
+            "alter vs acmag = 0\n"
+            "alter vg acmag = 1\n"
+            f"altermod {inner}[rshg] = 0\n"
+            f"altermod {inner}[rgo] = 0\n"
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+            f"let transfer = abs(imag(i(vd))) / (2 * pi * {FREQUENCY:g})\n"
+            "print transfer\n"
             ".endc\n"
             ".end\n")
 
@@ -240,9 +250,9 @@ def compare_ac(device):
     for old in ("deck.raw", "deck.out", "deck.log"):
         (folder / old).unlink(missing_ok=True)
     log = ngspice.run(ac_deck(device, table.section, table.temp), folder)
-    read_log(folder, table.temp, [1, 1, 1])
+    read_log(folder, table.temp, [1, 1, 1, 1])
     figures = ngspice.figures(log)
-    missing = [name for name in ("gm", "ids", "drain", "source") if name not in figures]
+    missing = [name for name in ("gm", "ids", "drain", "source", "transfer") if name not in figures]
     if missing:
         raise CheckError(f"{folder}: the log has no {', '.join(missing)}")
 
@@ -250,7 +260,8 @@ def compare_ac(device):
     if abs(point.vgs - AC_VGS) > 1e-3:
         raise CheckError(f"{table.path.name}: the lookup lands at VGS {point.vgs:.4f} V, "
                          f"not at the grid point {AC_VGS:g} V")
-    return {"cdd": (point.cdd, figures["drain"] / WIDTH), "css": (point.css, figures["source"] / WIDTH)}
+    return {"cdd": (point.cdd, figures["drain"] / WIDTH), "css": (point.css, figures["source"] / WIDTH),
+            "cdg": (point.cdg, figures["transfer"] / WIDTH)}
 
 
 # VERDICT
@@ -267,7 +278,7 @@ def misses(worst, currents):
             if not abs(error) <= BOUND:
                 found.append(f"{group} {name}: {100 * error:+.2f}% at {where}, past {100 * BOUND:g}%")
     for device in DEVICES:
-        for name in ("cdd", "css"):
+        for name in ("cdd", "css", "cdg"):
             if name not in currents.get(device, {}):
                 found.append(f"{device} {name}: no AC comparison")
                 continue

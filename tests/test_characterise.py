@@ -95,7 +95,13 @@ def test_garbled_locked_corner(monkeypatch):
 @pytest.mark.parametrize("device, length, section", [
     ("sg13_hv_nmos", 0.45, "mos_tt"), ("sg13_hv_pmos", 0.40, "mos_tt")])
 def test_table_point_against_op_and_ac(tmp_path, device, length, section):
-    """gm and gds against an .op, cgg with overlaps and fT against the gate current at 1 kHz."""
+    """gm and gds against an .op, cgg with overlaps and fT against the gate current at 1 kHz, cdg with the
+    drain overlap against the drain current of the same gate step.
+
+    The kit's gate resistance delays the channel current behind the gate, which adds gm Rg Cgg to the
+    drain's quadrature current (15% of cdg for the NMOS here), so the drain current is read a second time
+    with RSHG and RGO at 0. It then reads about 1% under cdg, so cdg is held within 3%, where cgd in its
+    place misses by over half and cdg without its overlap by over 30%."""
     path, = run(tmp_path / "tables", device, length, section)
     table = tables.load(path)
     vgs, vds, vsb = 1.0, 1.5, 0.4
@@ -112,6 +118,9 @@ def test_table_point_against_op_and_ac(tmp_path, device, length, section):
             ".control\nset num_threads=1\nop\n"
             f"let gm = {inner}[gm]\nlet gds = {inner}[gds]\nlet ids = {inner}[ids]\nprint gm gds ids\n"
             "ac lin 1 1k 1k\nlet cgate = abs(imag(i(vg)))/(2*pi*1k)\nprint cgate\n"
+            # i(vd) flows into the drain's source at the top, so -dQd/dVg reads positive
+            f"altermod {inner}[rshg]=0\naltermod {inner}[rgo]=0\n"
+            "ac lin 1 1k 1k\nlet cdrain = imag(i(vd))/(2*pi*1k)\nprint cdrain\n"
             ".endc\n.end\n")
     values = ngspice.figures(ngspice.run(deck, tmp_path / "op"))
 
@@ -131,6 +140,14 @@ def test_table_point_against_op_and_ac(tmp_path, device, length, section):
     cdd, css = data["cdd"] + data["cgdol"] + data["cjd"], data["css"] + data["cgsol"] + data["cjs"]
     assert point.cdd * table.width == pytest.approx(cdd, rel=1e-4, abs=0)
     assert point.css * table.width == pytest.approx(css, rel=1e-4, abs=0)
+
+    cdg = data["cdg"] + data["cgdol"]
+    print(f"{device}: cdg with overlap {cdg * 1e15:.4f} fF, drain current of the gate step "
+          f"{values['cdrain'] * 1e15:.4f} fF ({cdg / values['cdrain'] - 1:+.2%})")
+    assert point.cdg * table.width == pytest.approx(cdg, rel=1e-4, abs=0)
+    assert cdg == pytest.approx(values["cdrain"], rel=0.03, abs=0)
+    assert abs(data["cgd"] + data["cgdol"] - values["cdrain"]) > 0.5 * values["cdrain"]
+    assert abs(data["cdg"] - values["cdrain"]) > 0.3 * values["cdrain"]
 
 
 def test_weak_inversion_against_subthreshold_slope(nmos_ss):

@@ -14,7 +14,8 @@ SPEC.loader.exec_module(check)
 
 def clean(error=0.001):
     worst = {group: {name: (error, "somewhere") for name in check.QUANTITIES} for group in check.GROUPS}
-    currents = {device: {"cdd": (1.0e-15, 1.01e-15), "css": (2.0e-15, 1.98e-15)} for device in check.DEVICES}
+    currents = {device: {"cdd": (1.0e-15, 1.01e-15), "css": (2.0e-15, 1.98e-15), "cdg": (0.8e-15, 0.79e-15)}
+                for device in check.DEVICES}
     return worst, currents
 
 
@@ -35,14 +36,18 @@ def test_lookup_error_at_the_bound(group, error, fails):
         assert found[0].startswith(f"{group} cdd:")
 
 
+@pytest.mark.parametrize("name", ["css", "cdg"])
 @pytest.mark.parametrize("ratio, fails", [(1.049, False), (0.951, False), (1.051, True), (0.949, True)])
-def test_ac_error_at_the_bound(ratio, fails):
+def test_ac_error_at_the_bound(name, ratio, fails):
     worst, currents = clean()
-    currents["sg13_hv_pmos"]["css"] = (ratio * 2e-15, 2e-15)
-    assert bool(check.misses(worst, currents)) == fails
+    currents["sg13_hv_pmos"][name] = (ratio * 2e-15, 2e-15)
+    found = check.misses(worst, currents)
+    assert bool(found) == fails
+    if fails:
+        assert found[0].startswith(f"sg13_hv_pmos {name}:")
 
 
-@pytest.mark.parametrize("change", ["missing quantity", "missing group", "nan", "no ac", "zero current"])
+@pytest.mark.parametrize("change", ["missing quantity", "missing group", "nan", "no ac", "no cdg", "zero current"])
 def test_missing_or_garbled_figures_fail(change):
     worst, currents = clean()
     if change == "missing quantity":
@@ -53,6 +58,8 @@ def test_missing_or_garbled_figures_fail(change):
         worst["saturation"]["sid"] = (math.nan, "nowhere")
     elif change == "no ac":
         del currents["sg13_hv_nmos"]
+    elif change == "no cdg":
+        del currents["sg13_hv_pmos"]["cdg"]
     else:
         currents["sg13_hv_nmos"]["cdd"] = (1e-15, 0.0)
     assert check.misses(worst, currents)

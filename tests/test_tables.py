@@ -27,7 +27,7 @@ def capacitances(x, vds, vsb):
     flat = 0.0 * (x + vds + vsb)
     return {
         "cgg": 1.0e-15 + 0.5e-15 * expit(x), "cgs": 0.6e-15 + flat, "cgd": 0.05e-15 + flat,
-        "cdd": 0.08e-15 + flat, "css": 0.7e-15 + flat,
+        "cdg": 0.23e-15 + 0.1e-15 * expit(x), "cdd": 0.08e-15 + flat, "css": 0.7e-15 + flat,
         "cgsol": 0.31e-15 + flat, "cgdol": 0.17e-15 + flat, "cgbol": 0.03e-15 + flat,
         "cjd": 0.41e-15 / np.sqrt(1 + (vds + vsb) / 0.8), "cjs": 0.53e-15 / np.sqrt(1 + vsb / 0.8),
     }
@@ -105,6 +105,7 @@ def totals_at(gmid, vds, vsb):
         "cgg": c["cgg"] + c["cgsol"] + c["cgdol"] + c["cgbol"],
         "cgs": c["cgs"] + c["cgsol"],
         "cgd": c["cgd"] + c["cgdol"],
+        "cdg": c["cdg"] + c["cgdol"],
         "cdd": c["cdd"] + c["cgdol"] + c["cjd"],
         "css": c["css"] + c["cgsol"] + c["cjs"],
     }
@@ -126,7 +127,7 @@ def test_lookup_between_nodes_against_the_model(tmp_path, gmid):
 
 # The lookup agrees with the model to a few zF, so 1 aF is far below the smallest term
 # a wrong sum could lose or double (cgbol, 30 aF/um).
-CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "css")
+CAPACITANCES = ("cgg", "cgs", "cgd", "cdg", "cdd", "css")
 
 
 def capacitances_of(point):
@@ -349,7 +350,7 @@ def test_missing_metadata_file(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"axes": {"vgs": list(np.linspace(0, 3.3, 67))}},
-     r"the data have shape \(13, 67, 18, 133\), expected \(13, 67, 18, 67\)"),
+     r"the data have shape \(13, 67, 19, 133\), expected \(13, 67, 19, 67\)"),
     ({"temp_c": "hot"}, "temp_c is 'hot', not a number"),
     ({"axes": {"vsb": [0.0, 0.6, 0.4] + [1.2] * 10}}, "vsb axis is not a rising list"),
     ({"axes": {"vds": "0 to 3.3"}}, "vds axis is not a list of numbers"),
