@@ -1,5 +1,5 @@
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 from . import gmid, hypotheses, loop
 from .design import EXPECTED_KIND, draw
@@ -18,19 +18,37 @@ def drawn_sizes(walk):
     return devices, {role: (devices[role]["w_um"], devices[role]["l_um"], currents[role]) for role in ROLES}
 
 
+def diode(device):
+    """Capacitance of a device with gate and drain tied, source and bulk at AC ground (F).
+
+    The charge derivatives are not reciprocal, so the shorted pair takes cgd off the gate and cdg off
+    the drain. In saturation cdg carries the drain's share of the channel charge and is several times cgd.
+    """
+    return (device.capacitance("cgg") + device.capacitance("cdd") - device.capacitance("cgd")
+            - device.capacitance("cdg"))
+
+
 def elements(found, cc, rc):
-    """The loop model's small-signal elements from the devices at one corner."""
-    m1, m2, m3, m4, m5, m6 = (found[role] for role in ("M1", "M2", "M3", "M4", "M5", "M6"))
+    """The loop model's small-signal elements from the devices at one corner.
+
+    The trim DAC is sized after the walk settles, so the gates of its unit sources are left out of
+    the capacitance on IBIAS.
+    """
+    m1, m2, m3, m4, m5, m6, m7, m8 = (found[role] for role in ROLES)
     cgd5 = m5.capacitance("cgd")
     return loop.Elements(
         gm1=m1.gm, gm3=m3.gm, gm5=m5.gm,
         g1=m1.gds + m3.gds, g2=m2.gds + m4.gds, go=m5.gds + m6.gds,
-        # the diode's own gate-drain capacitance is shorted
-        cm=m3.capacitance("cgg") + m3.capacitance("cdd") - 2 * m3.capacitance("cgd")
-        + m4.capacitance("cgg") + m1.capacitance("cdd"),
+        cm=diode(m3) + m4.capacitance("cgg") + m1.capacitance("cdd"),
         c1=m5.capacitance("cgg") - cgd5 + m2.capacitance("cdd") + m4.capacitance("cdd"),
         c2=m5.capacitance("cdd") - cgd5 + m6.capacitance("cdd"),
-        cgd5=cgd5, cc=cc, rc=rc)
+        cgd5=cgd5, cc=cc, rc=rc,
+        cdg1=m1.capacitance("cdg"), cdg4=m4.capacitance("cdg"),
+        # the tail follows half of INN, so half of cgs1 is bootstrapped
+        cin=m1.capacitance("cgg") - m1.capacitance("cgs") / 2,
+        gm6=m6.gm, cgd6=m6.capacitance("cgd"), cdg6=m6.capacitance("cdg"),
+        gbias=m8.gm + m8.gds,
+        cbias=m6.capacitance("cgg") + m7.capacitance("cgg") + diode(m8))
 
 
 def second_pole_reach(gm5, gate5, drain, cc, cload):
@@ -105,7 +123,7 @@ def analyse(walk, spec, model, settings, carry):
     cc_units = devices["CC"]["units"]
     rc_size = (devices["RC"]["w_um"], devices["RC"]["l_um"])
     rows, predictions, figures_at, biases = [], {}, {}, {}
-    inverse_gm5, rc_at, gates5 = {}, {}, {}
+    inverse_gm5, rc_at, gates_at = {}, {}, {}
     heavy_load = spec.cload
     sized_for = loads(heavy_load)
 
@@ -118,8 +136,8 @@ def analyse(walk, spec, model, settings, carry):
 
         # A GBW past this reach makes the walk raise gm5 pass after pass until the loop model
         # breaks, so it is refused here with the reason.
-        reach = second_pole_reach(parts.gm5, found["M5"].capacitance("cgg") - parts.cgd5, parts.c2, cc,
-                                  heavy_load)
+        grows = gates(found, parts)
+        reach = second_pole_reach(parts.gm5, grows.m5, parts.c2, cc, heavy_load)
         if reach < settings.ratio * spec.gbw:
             raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} no gm5 "
                             f"puts the second pole above {reach / 1e6:.4g} MHz with CL {heavy_load * 1e12:g} pF, "
@@ -132,7 +150,7 @@ def analyse(walk, spec, model, settings, carry):
             raise SpecError(f"{spec.path}: gbw {spec.gbw / 1e6:g} MHz is out of reach: at {corner} the loop "
                             f"model fails on pass {walk.passes} of the walk ({error})") from None
         figures_at[corner] = (parts, results)
-        gates5[corner] = found["M5"].capacitance("cgg") - parts.cgd5
+        gates_at[corner] = grows
         inverse_gm5[corner] = 1 / parts.gm5
         rc_at[corner] = rc
         heavy = results[heavy_load]
@@ -217,7 +235,7 @@ def analyse(walk, spec, model, settings, carry):
     # aimed a settling tolerance above both, so that a settled walk meets them
     rule_shortfall = max(walk.values["rule"] * result[heavy_load].gbw_hz / result[heavy_load].second_pole_hz
                          for _, result in figures_at.values())
-    phase_shortfall = phase_step({(corner, cload): (parts, gates5[corner])
+    phase_shortfall = phase_step({(corner, cload): (parts, gates_at[corner])
                                   for corner, (parts, results) in figures_at.items() for cload in results},
                                  spec.phase_margin + settings.pm_margin)
     shortfall = (1 + SETTLED) * max(rule_shortfall, phase_shortfall)
@@ -235,25 +253,40 @@ PHASE_PROBE = 1.02   # scale of the second stage for the slope of the phase marg
 PHASE_DAMPING = 0.5
 
 
-def grown(parts, gate5, x):
-    """The loop's elements with M5 and M6 grown x times at their densities, RC following 1/gm5."""
-    return replace(parts, gm5=parts.gm5 * x, go=parts.go * x, c1=parts.c1 + (x - 1) * gate5,
-                   c2=parts.c2 * x, cgd5=parts.cgd5 * x, rc=parts.rc / x)
+@dataclass(frozen=True)
+class Gates:
+    """Gate capacitances (F) that grow with the second stage."""
+    m5: float  # on N2, without Cgd5
+    m6: float  # on IBIAS
+
+
+def gates(found, parts):
+    return Gates(found["M5"].capacitance("cgg") - parts.cgd5, found["M6"].capacitance("cgg"))
+
+
+def grown(parts, gate, x):
+    """The loop's elements with M5 and M6 grown x times at their densities, RC following 1/gm5.
+
+    M8 keeps its size, so the bias line's conductance stays and its capacitance takes M6's gates.
+    """
+    return replace(parts, gm5=parts.gm5 * x, go=parts.go * x, c1=parts.c1 + (x - 1) * gate.m5,
+                   c2=parts.c2 * x, cgd5=parts.cgd5 * x, rc=parts.rc / x, gm6=parts.gm6 * x,
+                   cgd6=parts.cgd6 * x, cdg6=parts.cdg6 * x, cbias=parts.cbias + (x - 1) * gate.m6)
 
 
 def phase_step(elements_at, target):
     """The growth of the second stage that brings the least phase margin to the target.
 
-    elements_at holds (loop.Elements, gate capacitance of M5 on N2) by (corner, CL). At the corner and
-    load of the least phase margin, the slope of the margin against the size of the second stage gives
-    a Newton step, damped and held to PHASE_STEP either way.
+    elements_at holds (loop.Elements, Gates) by (corner, CL). At the corner and load of the least phase
+    margin, the slope of the margin against the size of the second stage gives a Newton step, damped
+    and held to PHASE_STEP either way.
     """
     if not elements_at:
         raise ValueError("no loop elements")
     margins = {key: loop.figures(parts, key[1]).pm_deg for key, (parts, _) in elements_at.items()}
     worst = min(margins, key=margins.get)
-    parts, gate5 = elements_at[worst]
-    slope = (loop.figures(grown(parts, gate5, PHASE_PROBE), worst[1]).pm_deg - margins[worst]) \
+    parts, gate = elements_at[worst]
+    slope = (loop.figures(grown(parts, gate, PHASE_PROBE), worst[1]).pm_deg - margins[worst]) \
         / math.log(PHASE_PROBE)
     shortfall = target - margins[worst]
     if slope <= 0:

@@ -14,18 +14,26 @@ class LoopError(ValueError):
 
 @dataclass(frozen=True)
 class Elements:
-    gm1: float   # S, each pair device
-    gm3: float   # S, mirror diode M3 (M4 the same)
-    gm5: float   # S
-    g1: float    # S, other conductance at N1 (gds1 + gds3)
-    g2: float    # S, at N2 (gds2 + gds4)
-    go: float    # S, at OUT (gds5 + gds6)
-    cm: float    # F, N1 to ground (M3 and M4 gates, M1 and M3 drains)
-    c1: float    # F, N2 to ground (M5 gate to source and bulk, M2 and M4 drains)
-    c2: float    # F, OUT to ground from the devices, without the load
-    cgd5: float  # F, N2 to OUT
-    cc: float    # F
-    rc: float    # ohm, may be 0
+    gm1: float    # S, each pair device
+    gm3: float    # S, mirror diode M3 (M4 the same)
+    gm5: float    # S
+    g1: float     # S, other conductance at N1 (gds1 + gds3)
+    g2: float     # S, at N2 (gds2 + gds4)
+    go: float     # S, at OUT (gds5 + gds6)
+    cm: float     # F, N1 to ground (M3 and M4 gates, M1 and M3 drains, the diode's partition)
+    c1: float     # F, N2 to ground (M5 gate to source and bulk, M2 and M4 drains)
+    c2: float     # F, OUT to ground from the second stage, without the load
+    cgd5: float   # F, N2 to OUT
+    cc: float     # F
+    rc: float     # ohm, may be 0
+    cdg1: float   # F, M1's drain current from its gate, INN into N1
+    cdg4: float   # F, M4's drain current from its gate, N1 into N2
+    cin: float    # F, M1's gates on OUT through INN in the follower
+    gm6: float    # S, second-stage source
+    cgd6: float   # F, OUT into IBIAS
+    cdg6: float   # F, M6's drain current from its gate, IBIAS into OUT
+    gbias: float  # S, IBIAS to AC ground (gm8 + gds8)
+    cbias: float  # F, IBIAS to AC ground with OUT held
 
 
 @dataclass(frozen=True)
@@ -65,22 +73,28 @@ def _response(elements, cload, frequencies):
     e = elements
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
 
-    # N1 and NZ solved out: the mirror doublet, and CC in series with RC beside Cgd5
-    first = e.gm1 / 2 * (1 + e.gm3 / (e.gm3 + e.g1 + s * e.cm))
+    # N1, NZ and IBIAS solved out: the mirror doublet with M1's and M4's feedforward, CC in series
+    # with RC beside Cgd5, and the bias line that OUT moves through Cgd6
+    mirror = (e.gm3 - s * e.cdg4) / (e.gm3 + e.g1 + s * e.cm)
+    first = e.gm1 / 2 + (e.gm1 / 2 - s * e.cdg1) * mirror
     bridge = s * e.cc / (1 + s * e.cc * e.rc) + s * e.cgd5
+    bias = (e.gm6 - s * e.cdg6) * s * e.cgd6 / (e.gbias + s * e.cbias)
 
     # N2 and OUT
     n2 = e.g2 + s * e.c1 + bridge
-    out = e.go + s * (e.c2 + cload) + bridge
+    out = e.go + bias + s * (e.c2 + e.cin + cload) + bridge
     return first * (e.gm5 - bridge) / (n2 * out + bridge * (e.gm5 - bridge))
 
 
 def loop_gain(elements, cload, frequencies):
     """T(j 2 pi f) of the unity-gain follower, v(OUT) / (v(INP) - v(INN)) of the core.
 
-    The nodal solution at N1, N2, NZ and OUT with the pair's tail at AC ground: each pair
-    device drives gm1 times half the differential input into its drain, M3 and M4 mirror
-    N1 into N2, and RC and CC in series lie beside Cgd5 between N2 and OUT. N1 and NZ are
+    The nodal solution at N1, N2, NZ, OUT and IBIAS with the pair's tail at AC ground: each
+    pair device drives gm1 times half the differential input into its drain, M1 less s cdg1
+    times it, M3 and M4 mirror N1 into N2 with M4's drain current gm3 - s cdg4 times v(N1),
+    and RC and CC in series lie beside Cgd5 between N2 and OUT. The gates of M1 load OUT
+    with cin, because INN is OUT in the follower. OUT drives IBIAS through Cgd6 against gbias
+    and cbias, and M6 returns gm6 - s cdg6 times v(IBIAS) to OUT. N1, NZ and IBIAS are
     eliminated exactly, which leaves a two-node system solved in closed form per frequency.
     """
     _check(elements, cload)

@@ -45,6 +45,54 @@ def test_report_row_prints_status_and_margin(found, status, margin):
                    f"{status} | 11 |")
 
 
+# LOOP ELEMENTS FROM THE DEVICES
+CHARGES = ("cgg", "cgs", "cgd", "cdg", "cdd", "css")
+
+
+def ledger():
+    """Devices whose capacitances are distinct powers of two (fF), so that every sum names its terms."""
+    found = {}
+    for index, role in enumerate(corners.ROLES):
+        values = {name: 2.0 ** (len(CHARGES) * index + column) * 1e-15 for column, name in enumerate(CHARGES)}
+        point = tables.Point(gmid=10.0 + index, vgs=0.8, vth=0.5, vdsat=0.2, density=1e-6, gain=50.0 + 10 * index,
+                             ft=1e9, gmb_gm=0.2, sid=1e-24, sfl=1e-18, **values)
+        found[role] = gmid.Bias(point, width=1.0, current=(index + 1) * 1e-6, vds=1.0, vsb=0.0)
+    return found
+
+
+def test_elements_take_each_device_term_once():
+    found = ledger()
+
+    def c(role, name):
+        return found[role].capacitance(name)
+
+    parts = corners.elements(found, 10e-12, 500.0)
+    expected = {
+        "gm1": found["M1"].gm, "gm3": found["M3"].gm, "gm5": found["M5"].gm,
+        "g1": found["M1"].gds + found["M3"].gds, "g2": found["M2"].gds + found["M4"].gds,
+        "go": found["M5"].gds + found["M6"].gds,
+        "cm": c("M3", "cgg") + c("M3", "cdd") - c("M3", "cgd") - c("M3", "cdg") + c("M4", "cgg") + c("M1", "cdd"),
+        "c1": c("M5", "cgg") - c("M5", "cgd") + c("M2", "cdd") + c("M4", "cdd"),
+        "c2": c("M5", "cdd") - c("M5", "cgd") + c("M6", "cdd"), "cgd5": c("M5", "cgd"), "cc": 10e-12, "rc": 500.0,
+        "cdg1": c("M1", "cdg"), "cdg4": c("M4", "cdg"), "cin": c("M1", "cgg") - c("M1", "cgs") / 2,
+        "gm6": found["M6"].gm, "cgd6": c("M6", "cgd"), "cdg6": c("M6", "cdg"),
+        "gbias": found["M8"].gm + found["M8"].gds,
+        "cbias": c("M6", "cgg") + c("M7", "cgg") + c("M8", "cgg") + c("M8", "cdd") - c("M8", "cgd") - c("M8", "cdg"),
+    }
+    assert {name: getattr(parts, name) for name in expected} == pytest.approx(expected, rel=1e-12)
+    assert set(expected) == {field for field in loop.Elements.__dataclass_fields__}
+    gate = corners.gates(found, parts)
+    assert (gate.m5, gate.m6) == pytest.approx((c("M5", "cgg") - c("M5", "cgd"), c("M6", "cgg")), rel=1e-12)
+
+
+@pytest.mark.parametrize("role", corners.ROLES)
+def test_elements_need_every_device(role):
+    found = ledger()
+    del found[role]
+    with pytest.raises(KeyError, match=role):
+        corners.elements(found, 10e-12, 500.0)
+
+
 # ONE PASS AT THE REAL TABLES
 @pytest.fixture(scope="module")
 def sized():
@@ -513,54 +561,68 @@ def test_loads_follow_the_specification(sized, monkeypatch):
 def two_stage(sized):
     devices = sized.biases["ss_bcs", None, None]
     parts = corners.elements(devices, 9e-12, 500.0)
-    return parts, devices["M5"].capacitance("cgg") - parts.cgd5
+    return parts, corners.gates(devices, parts)
 
 
 def test_grown_stage_matches_the_reach_formula(sized):
     """The grown elements' second pole is the closed form that second_pole_reach maximises."""
-    parts, gate5 = two_stage(sized)
+    parts, gate = two_stage(sized)
     for scale in (0.5, 1.0, 2.0):
-        found = loop.figures(corners.grown(parts, gate5, scale), 10e-12).second_pole_hz
-        c1, c2 = parts.c1 + (scale - 1) * gate5, 10e-12 + scale * parts.c2
+        found = loop.figures(corners.grown(parts, gate, scale), 10e-12).second_pole_hz
+        c1, c2 = parts.c1 + (scale - 1) * gate.m5, 10e-12 + scale * parts.c2
         assert found == pytest.approx(scale * parts.gm5 * parts.cc / (2 * math.pi * (c1 * c2 + parts.cc * (c1 + c2))),
                                       rel=1e-12)
-        assert corners.grown(parts, gate5, scale).rc * scale == pytest.approx(parts.rc, rel=1e-12)
+        assert corners.grown(parts, gate, scale).rc * scale == pytest.approx(parts.rc, rel=1e-12)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_grown_stage_carries_m6_onto_the_bias_line(sized, scale):
+    """M6 grows with M5: its gm and its capacitances to OUT with it, and its gates onto IBIAS beside M7 and M8,
+    whose conductance stays. The first stage and the gates of M1 stay."""
+    parts, gate = two_stage(sized)
+    found = corners.grown(parts, gate, scale)
+    for name in ("gm6", "cgd6", "cdg6"):
+        assert getattr(found, name) == pytest.approx(scale * getattr(parts, name), rel=1e-12)
+    assert found.cbias == pytest.approx(parts.cbias + (scale - 1) * gate.m6, rel=1e-12)
+    assert gate.m6 < parts.cbias
+    for name in ("gbias", "gm1", "gm3", "cm", "cdg1", "cdg4", "cin", "cc"):
+        assert getattr(found, name) == getattr(parts, name)
 
 
 def test_phase_step_grows_the_stage_when_short_and_shrinks_it_when_over(sized):
-    parts, gate5 = two_stage(sized)
+    parts, gate = two_stage(sized)
     margin = loop.figures(parts, 10e-12).pm_deg
-    at = {("ss_bcs", 10e-12): (parts, gate5)}
+    at = {("ss_bcs", 10e-12): (parts, gate)}
     assert corners.phase_step(at, margin + 1.0) > 1 > corners.phase_step(at, margin - 1.0)
     assert corners.phase_step(at, margin) == pytest.approx(1.0, abs=1e-9)
 
 
 def test_phase_step_lands_near_the_target(sized):
     """Half a Newton step in log, so two steps bring the margin within a tenth of the shortfall."""
-    parts, gate5 = two_stage(sized)
+    parts, gate = two_stage(sized)
     margin = loop.figures(parts, 10e-12).pm_deg
     target = margin + 3.0
     scale = 1.0
     for _ in range(2):
-        scale *= corners.phase_step({("ss_bcs", 10e-12): (corners.grown(parts, gate5, scale), gate5)}, target)
-    reached = loop.figures(corners.grown(parts, gate5, scale), 10e-12).pm_deg
+        scale *= corners.phase_step({("ss_bcs", 10e-12): (corners.grown(parts, gate, scale), gate)}, target)
+    reached = loop.figures(corners.grown(parts, gate, scale), 10e-12).pm_deg
     assert margin + 3.0 * 0.5 < reached < target + 0.3
 
 
 @pytest.mark.parametrize("shortfall, step", [(90.0, corners.PHASE_STEP), (-90.0, 1 / corners.PHASE_STEP)])
 def test_phase_step_is_held_either_way(sized, shortfall, step):
-    parts, gate5 = two_stage(sized)
+    parts, gate = two_stage(sized)
     margin = loop.figures(parts, 10e-12).pm_deg
-    assert corners.phase_step({("ss_bcs", 10e-12): (parts, gate5)}, margin + shortfall) == step
+    assert corners.phase_step({("ss_bcs", 10e-12): (parts, gate)}, margin + shortfall) == step
 
 
 @pytest.mark.parametrize("order", [("ss_bcs", "sf_hot"), ("sf_hot", "ss_bcs")])
 def test_phase_step_takes_the_least_margin_in_either_order(sized, order):
-    parts, gate5 = two_stage(sized)
+    parts, gate = two_stage(sized)
     weak = replace(parts, rc=0.0)  # zero at 1/gm5 in the right half-plane, less phase
-    at = {(order[0], 10e-12): (weak, gate5), (order[1], 10e-12): (parts, gate5)}
+    at = {(order[0], 10e-12): (weak, gate), (order[1], 10e-12): (parts, gate)}
     target = loop.figures(weak, 10e-12).pm_deg + 1.0
-    assert corners.phase_step(at, target) == corners.phase_step({(order[0], 10e-12): (weak, gate5)}, target)
+    assert corners.phase_step(at, target) == corners.phase_step({(order[0], 10e-12): (weak, gate)}, target)
 
 
 def test_phase_step_needs_figures():

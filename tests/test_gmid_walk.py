@@ -161,17 +161,9 @@ def test_gm_against_the_follower(walked, follower, corner):
 
 # GBW AND PHASE MARGIN AGAINST THE LOOP BENCH
 LOOP_CASES = [(corner, cload) for corner in ("tt", "ss", "ff") for cload in LOADS]
-GBW_MISS = ("the loop model reads the GBW of the walk's point with the trim DAC 3.07% to 3.17% high against the loop "
-            "bench, past the 3% goal; gm1 alone is 1.6% high at tt")
-GBW_MISSES = {("tt", "1p"), ("ss", "10p"), ("ss", "1p")}
 
 
-def loop_cases(misses, reason):
-    return [pytest.param(corner, cload, marks=pytest.mark.xfail(raises=AssertionError, strict=True, reason=reason))
-            if (corner, cload) in misses else (corner, cload) for corner, cload in LOOP_CASES]
-
-
-@pytest.mark.parametrize("corner, cload", loop_cases(GBW_MISSES, GBW_MISS))
+@pytest.mark.parametrize("corner, cload", LOOP_CASES)
 def test_loop_gbw_against_the_bench(walked, loop_bench, corner, cload):
     predicted = walked.point.predictions[corner][f"gbw{LOADS[cload]}_mhz"]
     simulated = loop_bench(corner, cload)["gbw_mhz"]

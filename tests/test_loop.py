@@ -13,13 +13,22 @@ from conftest import ROOT
 LOOP = ROOT / "benches" / "loop.sp"
 SMALL_SIGNAL = ROOT / "tests" / "cases" / "small_signal_miller.spice"
 
-# gm1, gm3 and gm5 of the core, with the other conductances, Cgd5 and the mirror node all but gone
+# gm1, gm3 and gm5 of the core, with the other conductances, Cgd5, the mirror node, the feedforward, the
+# gates of M1 and the bias line all but gone
 TWO_POLE = Elements(gm1=1e-3, gm3=0.55e-3, gm5=3.5e-3, g1=1e-9, g2=1e-6, go=3e-6, cm=1e-18, c1=0.6e-12,
-                    c2=0.5e-12, cgd5=1e-21, cc=10e-12, rc=0.0)
+                    c2=0.5e-12, cgd5=1e-21, cc=10e-12, rc=0.0, cdg1=1e-21, cdg4=1e-21, cin=1e-21, gm6=1e-9,
+                    cgd6=1e-21, cdg6=1e-21, gbias=1e-3, cbias=1e-21)
 
-# values like the core's at tt
+# values like the core's at tt, no two of a size
 TYPICAL = Elements(gm1=1e-3, gm3=0.55e-3, gm5=3.5e-3, g1=0.55e-3 / 50, g2=10e-6, go=30e-6, cm=0.5e-12,
-                   c1=0.6e-12, c2=0.5e-12, cgd5=60e-15, cc=10e-12, rc=430.0)
+                   c1=0.6e-12, c2=0.5e-12, cgd5=60e-15, cc=10e-12, rc=430.0, cdg1=0.17e-12, cdg4=0.12e-12,
+                   cin=0.39e-12, gm6=2.5e-3, cgd6=70e-15, cdg6=0.42e-12, gbias=80e-6, cbias=1.9e-12)
+
+# terms beyond the textbook loop, each dropped or doubled in the bench comparison
+TERMS = ("cdg1", "cdg4", "cin", "gm6", "cgd6", "cdg6", "gbias", "cbias")
+# the peaking loop of the last-crossing tests, in the textbook structure
+PEAKING = dataclasses.replace(TYPICAL, gm5=30e-3, c1=5e-12, rc=1e3,
+                              **{name: getattr(TWO_POLE, name) for name in TERMS})
 
 
 def two_pole(elements, cload):
@@ -116,7 +125,7 @@ def test_zero_side_with_cgd5_and_the_doublet(cload):
 def test_last_crossing_is_judged():
     """RC thirty times 1/gm5 with C1 at 5 pF: the left-half-plane zero at 16 MHz holds the loop near 0 dB, so it
     first falls through at 47 MHz with 148 deg, and a peak lifts it back to fall again at 322 MHz."""
-    elements = dataclasses.replace(TYPICAL, gm5=30e-3, c1=5e-12, rc=1e3)
+    elements = PEAKING
     above = np.abs(loop_gain(elements, 1e-12, GRID_HZ)) > 1
     falls = GRID_HZ[np.flatnonzero(above[:-1] & ~above[1:])]
     assert len(falls) == 2 and 40e6 < falls[0] < 60e6
@@ -136,8 +145,8 @@ def test_last_crossing_is_judged():
 def test_loop_model_against_loop_bench(tmp_path, changes, cload):
     """The same small-signal circuit in the loop bench. The bench reads its crossing between points 40 a decade,
     which puts it at most 0.04% and 0.004 deg from the exact figures here. Halving gm5 moves the margin by 19 to
-    26 deg, the zero on the other side of the plane (RC mirrored about 1/gm5) by 14 to 16 deg and the mirror
-    doublet left out by 2.3 to 2.5 deg (8.3 deg with the mirror pole at 3 GBW), each well past the bounds."""
+    25 deg, the zero on the other side of the plane (RC mirrored about 1/gm5) by 14 to 16 deg and the mirror
+    doublet left out by 2.2 to 2.4 deg (8.1 deg with the mirror pole at 3 GBW), each well past the bounds."""
     elements = dataclasses.replace(TYPICAL, **changes)
     farads = float(cload[:-1]) * 1e-12
     values = bench.run(LOOP, netlist(tmp_path, elements), "tt", tmp_path / "run", cload=cload)
@@ -153,11 +162,46 @@ def test_loop_model_against_loop_bench(tmp_path, changes, cload):
         assert abs(figures(model, farads).pm_deg - values["pm_deg"]) > 3 * 0.3
 
 
+# The model read as the bench reads must meet it to these bounds, and every term dropped or doubled must miss
+# by three times as much in one figure or the other.
+BENCH_GBW = 0.0005
+BENCH_PM_DEG = 0.05
+FEEDFORWARD = dataclasses.replace(TYPICAL, gm6=0.5e-3, cgd6=0.3e-12, cdg6=5e-12)
+
+
+CORE_TERMS = tuple(name for name in TERMS if name != "cdg6")
+
+
+@pytest.mark.parametrize("elements, cload, terms", [(TYPICAL, "1p", CORE_TERMS), (TYPICAL, "10p", CORE_TERMS),
+                                                    (FEEDFORWARD, "10p", ("cdg6",))],
+                         ids=["typical-1p", "typical-10p", "bias-line-feedforward-10p"])
+def test_every_term_against_loop_bench(tmp_path, elements, cload, terms):
+    """The feedforward of M1 and M4, the gates of M1 on OUT and the bias line in the small-signal core. Each
+    term dropped or doubled moves the margin by 0.5 to 0.9 deg or the GBW by 0.6% to 2.4% at the core's values,
+    except M6's own feedforward cdg6, worth 0.02 deg there. The third case lowers gm6 and raises Cgd6 and cdg6
+    until cdg6 is worth 1.1 deg."""
+    farads = float(cload[:-1]) * 1e-12
+    values = bench.run(LOOP, netlist(tmp_path, elements), "tt", tmp_path / "run", cload=cload)
+    unity, margin = read_like_the_bench(elements, farads)
+    print(f"{cload}: bench {values['gbw_mhz']:.4f} MHz, {values['pm_deg']:.3f} deg; model read as the bench "
+          f"{unity:.4f} MHz, {margin:.3f} deg")
+    assert values["gbw_mhz"] == pytest.approx(unity, rel=BENCH_GBW)
+    assert values["pm_deg"] == pytest.approx(margin, abs=BENCH_PM_DEG)
+
+    for name in terms:
+        for factor in (1e-6, 2.0):
+            wrong = read_like_the_bench(dataclasses.replace(elements, **{name: getattr(elements, name) * factor}),
+                                        farads)
+            missed = (abs(wrong[0] / values["gbw_mhz"] - 1) > 3 * BENCH_GBW
+                      or abs(wrong[1] - values["pm_deg"]) > 3 * BENCH_PM_DEG)
+            assert missed, f"{name} times {factor:g} is not told apart from the bench"
+
+
 def test_last_crossing_against_loop_bench(tmp_path):
     """The peaking loop of test_last_crossing_is_judged in the bench. Its phase falls 10 deg between sweep points
     near 322 MHz, so the bench's reading lies 0.18% and 0.44 deg from the exact figures; the model read the same
     way must meet it to 0.05% and 0.05 deg. The first crossing (47 MHz, 148 deg) would miss by far."""
-    elements = dataclasses.replace(TYPICAL, gm5=30e-3, c1=5e-12, rc=1e3)
+    elements = PEAKING
     values = bench.run(LOOP, netlist(tmp_path, elements), "tt", tmp_path / "run", cload="1p")
     unity, margin = read_like_the_bench(elements, 1e-12)
     assert values["gbw_mhz"] == pytest.approx(unity, rel=0.0005)

@@ -18,15 +18,12 @@ SMALL_SIGNAL = ROOT / "tests" / "cases" / "small_signal_miller.spice"
 CORNERS = ("tt", "sf_hot")
 
 # BOUNDS
-# The loop model puts the mirror pole 20% under the simulated one on the walk's point, mostly because its
-# cm takes the diode's charge partition as reciprocal (doc/verify.md). A bound of 30% holds that and still
-# fails a factor of 2 either way, or a dropped gate of M3 or M4, each of which lifts the model's pole to
-# 1.44 times the simulated one. A dropped drain of M1 (12% of cm) moves the model toward the simulated
-# pole instead, to 9% under it, so only the strict miss below fails on it.
-POLE_BOUND = 0.30
-POLE_GOAL = 0.10  # a listed miss
-POLE_MISS = ("the loop model's cm subtracts 2 cgd3 for the diode where the node has cgd3 + cdg3, so it is "
-             "133 fF (13%) too large at tt, and the tables' drain capacitance of M1 adds 35 fF more")
+# The loop model puts the mirror pole 9% under the simulated one on the walk's point: the tables give the drain
+# of M1 and the gates of M3 and M4 6% more capacitance than the drawn units have, and gm3 2% less. The goal
+# of 10% fails the diode's charge partition taken as reciprocal (2 cgd3 off cm in place of cgd3 + cdg3, 20%
+# under) and a dropped gate of M3 or M4 (40% to 80% over). A dropped drain of M1 or a partition counted twice
+# moves the model to 6% over the simulated pole, inside the goal; tests/test_corners.py holds each term of cm.
+POLE_GOAL = 0.10
 CAPACITANCE_BOUND = 0.02
 
 
@@ -101,14 +98,7 @@ def test_mirror_pole_against_the_simulation(walked, simulated, corner):
     print(f"{corner}: mirror pole modelled {pole / 1e6:.2f} MHz (gm3 {parts.gm3 * 1e3:.4f} mS, cm "
           f"{parts.cm * 1e15:.1f} fF), simulated {found.pole_hz / 1e6:.2f} MHz (g {found.conductance * 1e3:.4f} mS, "
           f"C {found.capacitance * 1e15:.1f} fF, misfit {found.misfit:.2%}), error {pole / found.pole_hz - 1:+.1%}")
-    assert pole == pytest.approx(found.pole_hz, rel=POLE_BOUND)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.xfail(raises=AssertionError, strict=True, reason=POLE_MISS)
-def test_mirror_pole_within_the_goal(walked, simulated, corner):
-    parts = modelled(walked, corner)
-    assert parts.gm3 / (2 * math.pi * parts.cm) == pytest.approx(simulated(corner).pole_hz, rel=POLE_GOAL)
+    assert pole == pytest.approx(found.pole_hz, rel=POLE_GOAL)
 
 
 # OPERATING POINT, A SECOND PATH
