@@ -19,21 +19,16 @@ CHARGES = [f"c{first}{second}" for first in "dgsb" for second in "dgsb"]
 PAIRS = (("g", "s", "cgsol"), ("g", "d", "cgdol"), ("g", "b", "lp_cgbov"), ("s", "b", "cjs"), ("d", "b", "cjd"))
 NAMES = CHARGES + [name for *_, name in PAIRS] + ["gm", "gds", "gmb"]
 
-# Each step takes one term out of the nodal model, in this order, and what is left after the last one is
-# the loop model's own circuit.
+# Each step takes one term that the loop model leaves out away from the nodal model, in this order, and what
+# is left after the last one is set beside the loop model on the operating point.
 STEPS = (
-    ("trim", "trim DAC on N1 and N2"),
-    ("bias", "bias line, IBIAS driven from OUT through Cgd6"),
+    ("trim", "trim DAC on N1, N2 and IBIAS"),
     ("tail", "capacitance at the pair's tail"),
-    ("input", "gate of M1 loading OUT through INN"),
-    ("transcap_m1", "transcapacitance cdg1 from INN into N1"),
-    ("overlap_m1", "overlap Cgd1 from INN into N1"),
-    ("partition_m3", "charge partition of the diode M3 (cdg3 against cgd3)"),
-    ("transcap_m4", "transcapacitance cdg4 from N1 into N2"),
-    ("miller_m4", "Cgd4 between N1 and N2"),
+    ("gate_m4", "gate side of Cgd4, N2 into N1"),
     ("transcap_m5", "transcapacitance cdg5 against cgd5"),
 )
-ELEMENTS = ("gm1", "gm3", "cm", "gm5", "c1", "c2", "cgd5", "g1", "g2", "go")
+ELEMENTS = ("gm1", "gm3", "cm", "gm5", "c1", "c2", "cgd5", "g1", "g2", "go", "cdg1", "cdg4", "cin", "gm6", "cgd6",
+            "cdg6", "gbias", "cbias")
 
 
 # NETLIST
@@ -105,7 +100,7 @@ class Core:
         self.removed = set(removed)
         if "trim" in self.removed:
             devices = [device for device in devices if ".xtrim." not in device[0]]
-        held = {"0", "vdd", "inp"} | ({"ibias"} if "bias" in self.removed else set())
+        held = {"0", "vdd", "inp"}
         nodes = []
         for _, _, nets in devices:
             nodes += [net for net in nets if net not in held and net not in nodes]
@@ -165,18 +160,10 @@ class Core:
                 if terminal[row] == "xdut.tail":
                     for column in "dgsb":
                         block[row, column] = block[column, row] = 0.0
-        if "input" in self.removed and name == "m1":
-            for column in "dgsb":
-                block["g", column] = 0.0
-        if "transcap_m1" in self.removed and name == "m1":
-            block["d", "g"] += values["cdg"] - values["cgd"]
-        if "overlap_m1" in self.removed and name == "m1":
-            block["d", "g"] = 0.0
-        for step, owner in (("partition_m3", "m3"), ("transcap_m4", "m4"), ("transcap_m5", "m5")):
-            if step in self.removed and name == owner:
-                block["d", "g"] = block["g", "d"]
-        if "miller_m4" in self.removed and name == "m4":
-            block["d", "g"] = block["g", "d"] = 0.0
+        if "gate_m4" in self.removed and name == "m4":
+            block["g", "d"] = 0.0
+        if "transcap_m5" in self.removed and name == "m5":
+            block["d", "g"] = block["g", "d"]
 
         for (row, column), value in block.items():
             self.add(self.capacitance, terminal[row], terminal[column], value)
@@ -211,28 +198,18 @@ def margin(frequencies, gains):
 
 
 # LOOP MODEL FROM THE OPERATING POINT
-def operating_elements(operating, cc, rc):
-    """loop.Elements by corners.elements' formulas, each device's capacitances as tables.py sums them."""
-    sums = {}
-    for path, values in operating.items():
-        name = role(path)
-        if name is None:
-            continue
-        total = sums.setdefault(name, dict.fromkeys(("gm", "gds", "cgg", "cgd", "cdd"), 0.0))
-        total["gm"] += values["gm"]
-        total["gds"] += values["gds"]
-        total["cgg"] += values["cgg"] + values["cgsol"] + values["cgdol"] + values["lp_cgbov"]
-        total["cgd"] += values["cgd"] + values["cgdol"]
-        total["cdd"] += values["cdd"] + values["cgdol"] + values["cjd"]
-    m1, m2, m3, m4, m5, m6 = (sums[name] for name in ("m1", "m2", "m3", "m4", "m5", "m6"))
-    return loop.Elements(
-        gm1=m1["gm"], gm3=m3["gm"], gm5=m5["gm"], g1=m1["gds"] + m3["gds"], g2=m2["gds"] + m4["gds"],
-        go=m5["gds"] + m6["gds"], cm=m3["cgg"] + m3["cdd"] - 2 * m3["cgd"] + m4["cgg"] + m1["cdd"],
-        c1=m5["cgg"] - m5["cgd"] + m2["cdd"] + m4["cdd"], c2=m5["cdd"] - m5["cgd"] + m6["cdd"],
-        cgd5=m5["cgd"], cc=cc, rc=rc)
+class Summed:
+    """One role's instances summed at the operating point, read as corners.elements reads a table's Bias."""
+
+    def __init__(self, values):
+        self.values = values
+        self.gm = values["gm"]
+        self.gds = values["gds"]
+
+    def capacitance(self, name):
+        return self.values[name]
 
 
-# RECOMMENDED TERMS
 def device_sums(operating):
     """Per role the summed conductances and capacitances, each with its overlap as tables.py adds it."""
     sums = {}
@@ -240,7 +217,7 @@ def device_sums(operating):
         name = role(path)
         if name is None:
             continue
-        total = sums.setdefault(name, {})
+        total = sums.setdefault(name.upper(), {})
         for key, value in (("gm", values["gm"]), ("gds", values["gds"]),
                            ("cgg", values["cgg"] + values["cgsol"] + values["cgdol"] + values["lp_cgbov"]),
                            ("cgs", values["cgs"] + values["cgsol"]), ("cgd", values["cgd"] + values["cgdol"]),
@@ -248,6 +225,12 @@ def device_sums(operating):
                            ("cdd", values["cdd"] + values["cgdol"] + values["cjd"])):
             total[key] = total.get(key, 0.0) + value
     return sums
+
+
+def operating_elements(operating, cc, rc):
+    """loop.Elements by corners.elements' formulas on the operating point, the trim DAC left out as the walk does."""
+    sums = device_sums(operating)
+    return corners.elements({name: Summed(sums[name]) for name in corners.ROLES}, cc, rc)
 
 
 def node_capacitance(devices, operating, net):
@@ -260,27 +243,6 @@ def node_capacitance(devices, operating, net):
         total += sum(values[f"c{row}{column}"] * (1 if row == column else -1) for row in on for column in on)
         total += sum(values[key] for first, second, key in PAIRS if (first in on) != (second in on))
     return total
-
-
-def recommended_terms(devices, operating):
-    sums = device_sums(operating)
-    m1, m3, m4, m6, m8 = (sums[name] for name in ("m1", "m3", "m4", "m6", "m8"))
-    return {"input": m1["cgg"] - m1["cgs"] / 2, "feedforward": m1["cdg"], "partition": m3["cdg"] - m3["cgd"],
-            "mirror_out": m4["cdg"], "gm6": m6["gm"], "cgd6": m6["cgd"], "cdg6": m6["cdg"],
-            "gm8": m8["gm"] + m8["gds"], "bias": node_capacitance(devices, operating, "ibias")}
-
-
-def recommended_gain(e, terms, cload, frequencies):
-    """loop.loop_gain with the input load, M1's feedforward, the mirror's partition and the bias line."""
-    t = terms
-    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    mirror = (e.gm3 - s * t["mirror_out"]) / (e.gm3 + e.g1 + s * (e.cm - t["partition"]))
-    first = e.gm1 / 2 + (e.gm1 / 2 - s * t["feedforward"]) * mirror
-    bias = (t["gm6"] - s * t["cdg6"]) * s * t["cgd6"] / (t["gm8"] + s * t["bias"])
-    bridge = s * e.cc / (1 + s * e.cc * e.rc) + s * e.cgd5
-    n2 = e.g2 + s * e.c1 + bridge
-    out = e.go + bias + s * (e.c2 + t["input"] + cload) + bridge
-    return first * (e.gm5 - bridge) / (n2 * out + bridge * (e.gm5 - bridge))
 
 
 # DESIGN POINT
@@ -333,9 +295,9 @@ def budget(folder, corner, point, model, sizes):
     sums = device_sums(operating)
     print("| device capacitance on N1 (fF) | tables | operating point |\n|---|---|---|")
     for name, key in (("M1", "cdd"), ("M3", "cgg"), ("M3", "cdd"), ("M3", "cgd"), ("M3", "cdg"), ("M4", "cgg")):
-        table = f"{found[name].capacitance(key) * 1e15:.1f}" if key != "cdg" else "none"
-        print(f"| {key}{name[1]} | {table} | {sums[name.lower()][key] * 1e15:.1f} |")
-    print()
+        print(f"| {key}{name[1]} | {found[name].capacitance(key) * 1e15:.1f} | {sums[name][key] * 1e15:.1f} |")
+    print(f"\nIBIAS at the operating point: {node_capacitance(devices, operating, 'ibias') * 1e15:.1f} fF with the "
+          f"trim DAC, {simulated.cbias * 1e15:.1f} fF without it as the loop model takes it\n")
 
     print("| element | model | operating point | model / operating point |\n|---|---|---|---|")
     for field in fields(loop.Elements):
@@ -361,6 +323,7 @@ def budget(folder, corner, point, model, sizes):
                          *margin(GRID_HZ, Core(devices, operating, parts.cc, parts.rc, cload, removed).loop_gain(GRID_HZ))))
         found = loop.figures(simulated, cload)
         rows.append(("loop model, operating-point elements", found.gbw_hz, found.pm_deg))
+        structure = found
         elements = simulated
         for name in ELEMENTS:
             elements = replace(elements, **{name: getattr(parts, name)})
@@ -379,16 +342,11 @@ def budget(folder, corner, point, model, sizes):
         fitted = loop.figures(replace(parts, cm=node.capacitance, gm3=node.conductance - parts.g1), cload)
         print(f"\nThe fitted N1 in the loop model: phase margin {fitted.pm_deg:.2f} deg "
               f"({fitted.pm_deg - predicted.pm_deg:+.2f} deg)")
-        terms = recommended_terms(devices, operating)
-        gbw, pm = margin(GRID_HZ, recommended_gain(simulated, terms, cload, GRID_HZ))
-        print(f"The loop model with the recommended terms, operating-point values: GBW {gbw / 1e6:.3f} MHz "
-              f"({gbw / (measured['gbw_mhz'] * 1e6) - 1:+.1%}), phase margin {pm:.2f} deg "
-              f"({pm - measured['pm_deg']:+.2f} deg against the bench)")
-        gbw, pm = margin(GRID_HZ, recommended_gain(parts, terms, cload, GRID_HZ))
-        print(f"The same with the tables' elements: GBW {gbw / 1e6:.3f} MHz "
-              f"({gbw / (measured['gbw_mhz'] * 1e6) - 1:+.1%}), phase margin {pm:.2f} deg "
-              f"({pm - measured['pm_deg']:+.2f} deg against the bench)\n")
-    print("Recommended terms: " + ", ".join(f"{name} {value:.4g}" for name, value in terms.items()) + "\n")
+        for label, figure in (("operating-point elements", structure), ("tables' elements", predicted)):
+            print(f"The loop model with the {label}: GBW {figure.gbw_hz / 1e6:.3f} MHz "
+                  f"({figure.gbw_hz / (measured['gbw_mhz'] * 1e6) - 1:+.1%}), phase margin {figure.pm_deg:.2f} deg "
+                  f"({figure.pm_deg - measured['pm_deg']:+.2f} deg against the bench)")
+        print()
 
 
 def main(argv=None):
