@@ -31,7 +31,7 @@ A section is swept at every distinct temperature and supply of the locked sign-o
 
 `--temp` sets the temperature of every condition of the sections given, for a corner crossing, and the conditions that then coincide are swept once. Runs go in parallel, up to one per core (`--workers`), and print a line as each finishes. The raw files are read and the tables written by two threads of their own, whatever the number of workers (see Memory below).
 
-Every table stores, per um of width, ID, gm, gds, gmb, VTH, VDSAT, PSP's intrinsic cgg, cgs, cgd, cdd and css, the overlaps cgsol, cgdol and cgbov, the junctions cjd and cjs, and the thermal (sid) and flicker (sfl, at 1 Hz) noise current densities, all operating-point variables of the model. Its metadata hold the device, L, section, temperature, supply, width, grid, command, the kit's release heading (from its CHANGELOG) and SHA-256 sums of the model files. The kit's release heading reads "Unreleased - 2024-10-14", which does not date the models, so we name the kit by the SHA-256 of its three HV MOS model files read in order (cornerMOShv.lib, sg13g2_moshv_mod.lib, sg13g2_moshv_parm.lib): 563c2f682e9dd0e262e00d58511e6c9ccc4fb1791620f457a42b8bf3a837b763 on this machine, stored in every table as models_sha256 and copied by the walk into its design point. A table is checked (every analysis at the corner's temperature, every sweep on the grid, every value finite at the stored precision, ID positive for VDS above zero, cgg positive), written in a staging folder, read back and only then renamed, so a failed run leaves no table.
+Every table stores, per um of width, ID, gm, gds, gmb, VTH, VDSAT, PSP's intrinsic cgg, cgs, cgd, cdg, cdd and css, the overlaps cgsol, cgdol and cgbov, the junctions cjd and cjs, and the thermal (sid) and flicker (sfl, at 1 Hz) noise current densities, all operating-point variables of the model. Its metadata hold the device, L, section, temperature, supply, width, grid, command, the kit's release heading (from its CHANGELOG) and SHA-256 sums of the model files. The kit's release heading reads "Unreleased - 2024-10-14", which does not date the models, so we name the kit by the SHA-256 of its three HV MOS model files read in order (cornerMOShv.lib, sg13g2_moshv_mod.lib, sg13g2_moshv_parm.lib): 563c2f682e9dd0e262e00d58511e6c9ccc4fb1791620f457a42b8bf3a837b763 on this machine, stored in every table as models_sha256 and copied by the walk into its design point. A table is checked (every analysis at the corner's temperature, every sweep on the grid, every value finite at the stored precision, ID positive for VDS above zero, cgg positive), written in a staging folder, read back and only then renamed, so a failed run leaves no table.
 
 ## Storage
 
@@ -39,10 +39,10 @@ Each table is a pair of files named `{device}_{section}_{temp}C_{supply}V_L{leng
 
 | file | contents |
 |---|---|
-| .npy | the 18 quantities in single precision (float32, little-endian), one array laid out as (VSB, VDS, quantity, VGS), 16.8 MB |
+| .npy | the 19 quantities in single precision (float32, little-endian), one array laid out as (VSB, VDS, quantity, VGS), 17.7 MB |
 | .json | the metadata above, the VSB, VDS and VGS axes in double precision, the order of the quantities and the layout |
 
-The layout keeps the 4 x 4 (VSB, VDS) stencil of a lookup in at most four runs of 38 kB each. A table is named by its .npy file wherever a path is taken. The .json file is renamed into place first, so a data file never appears without its metadata. The full command (`make tables`) writes 100 tables (2 devices, 10 lengths and 5 conditions), because the gm/ID walk picks each length from the tabled ones. They take 1.5 GB as du counts it, where the earlier format (one .npz file of float64 arrays per table) took 3.0 GB. One PNG per device and condition, named like the tables without the length (sg13_hv_nmos_mos_ff_125C_3V.png), shows gm/ID against current density, gm/gds and fT against gm/ID.
+The layout keeps the 4 x 4 (VSB, VDS) stencil of a lookup in at most four runs of 40 kB each. A table is named by its .npy file wherever a path is taken. The .json file is renamed into place first, so a data file never appears without its metadata. The full command (`make tables`) writes 100 tables (2 devices, 10 lengths and 5 conditions), because the gm/ID walk picks each length from the tabled ones. They take 1.6 GB as du counts it (1.5 GB before cdg was added), where the earlier format (one .npz file of float64 arrays per table) took 3.0 GB. One PNG per device and condition, named like the tables without the length (sg13_hv_nmos_mos_ff_125C_3V.png), shows gm/ID against current density, gm/gds and fT against gm/ID.
 
 Single precision rounds a value by at most 6e-8 of itself, far below the 1% to which the lookup is held. Values below its normal range (1.2e-38) keep fewer digits or become zero. In the tables these are 2.6% of the sfl points (0.6% become zero), 0.6% of the sid points and 15 points of cdd, all in deep weak inversion. A lookup uses only the branch from the gm/ID peak up, and there the least sfl of the 100 tables is 9.5e-31 A^2/Hz/um (4 um PMOS, mos_ff, -40 C), so no lookup meets a rounded-down value.
 
@@ -61,8 +61,11 @@ The capacitances of the record are totals:
 | cgg | intrinsic + cgsol + cgdol + cgbov |
 | cgs | intrinsic + cgsol |
 | cgd | intrinsic + cgdol |
+| cdg | intrinsic + cgdol |
 | cdd | intrinsic + cgdol + cjd |
 | css | intrinsic + cgsol + cjs |
+
+cdg is PSP's -dQd/dVg, the drain current that the gate moves, which in saturation is several times cgd because it carries the drain's share of the channel charge. The loop model needs it for the diode M3 and for the feedforward of M1, M4 and M6 (doc/verify.md).
 
 doc/check_tables.py compares lookups halfway between grid lines with direct sweeps in 1 mV steps of VGS (NMOS and PMOS at 0.45, 1 and 4 um, every condition of the table above, 14 VDS and 3 VSB values), and the capacitances of a grid point with AC terminal currents. On the 40 tables, `.venv/bin/python doc/check_tables.py --workers 4` printed, run on the sources of commit 463ddf8 before they were committed:
 
@@ -81,11 +84,11 @@ doc/check_tables.py compares lookups halfway between grid lines with direct swee
 
 Every worst point lies at ff, -40 C, and every figure equals that of the 24 tables at commit 6e69ec5, so the conditions at 125 C added no worse point. Points 100 mV or more below VDSAT, and points within 5% of the gm/ID peak, where the lookup can't pin the bias, are not compared. The first grid (VDS in 50 mV steps, doc/check_tables.py at commit 4f1e832) missed 1% in saturation for cgd (-2.4%), gm/gds (+1.6%) and cdd (-1.1%) of the 4 um PMOS near VDS 0.275 V, and by up to 76% near VDSAT, which is why the VDS steps were refined. Against the AC currents at 1 um, |VGS| 1 V and |VDS| 1.5 V, the table's cdd is 2.1% low for NMOS (14 aF/um, a drain-source capacitance that PSP reports in no operating-point variable) and 0.5% low for PMOS, and css is 3.9% (NMOS) and 1.2% (PMOS) high, for a reason not yet found.
 
-The check holds every looked-up quantity within 1% of the direct sweep in both groups, and cdd and css within 5% of the AC currents, a bound set above the unexplained 3.9%. It prints `misses = N` and exits non-zero when a figure is past its bound or missing, a group is empty, or a run or table fails. The run above predates the verdict. A run on the same 40 tables with the verdict in place (`.venv/bin/python doc/check_tables.py --workers 4`, on the sources of the commit that adds the verdict, before it was made) printed the same figures and `misses = 0`, and exited 0 in 47 s. On the single-precision tables of commit ae9aa66, the same command printed the same figures to the last digit, the same point counts and `misses = 0`, and exited 0 in 34 s. tests/test_check_tables.py runs a slice of it in pytest (NMOS and PMOS at 1 um, mos_tt, every VDS and VSB of the full check, and both AC comparisons) against the same bounds, and tests the verdict with errors just inside and just past each bound.
+The check holds every looked-up quantity within 1% of the direct sweep in both groups, and cdd, css and cdg within 5% of the AC currents, a bound set above the unexplained 3.9%. It prints `misses = N` and exits non-zero when a figure is past its bound or missing, a group is empty, or a run or table fails. The run above predates the verdict. A run on the same 40 tables with the verdict in place (`.venv/bin/python doc/check_tables.py --workers 4`, on the sources of the commit that adds the verdict, before it was made) printed the same figures and `misses = 0`, and exited 0 in 47 s. On the single-precision tables of commit ae9aa66, the same command printed the same figures to the last digit, the same point counts and `misses = 0`, and exited 0 in 34 s. With cdg in the tables, the same command with --workers 2 on the sources of commit 5ce717b printed the figures above again, cdg within -0.06% and +0.04% of the direct sweep, cdg 1.4% (NMOS) and 0.9% (PMOS) over the AC drain current of a gate step, and `misses = 0` in 73 s. The kit's gate resistance adds gm Rg Cgg to that current, so the check sets RSHG and RGO to 0 for it. tests/test_check_tables.py runs a slice of it in pytest (NMOS and PMOS at 1 um, mos_tt, every VDS and VSB of the full check, and the AC comparisons) against the same bounds, and tests the verdict with errors just inside and just past each bound.
 
-tests/test_characterise.py compares a table point with a separate ngspice operating point (gm and gds) and AC run, and gm/ID in deep weak inversion with 1/(n UT) from the subthreshold slope of the same sweep (0.8% apart for NMOS at 0.45 um, ss). The lookup at the operating point's gm/ID must land on the grid point, and its cgg and fT are held within 0.01% of the AC gate current (they agree to 3e-7), so an overlap counted twice (+3.8 fF on the 10 um NMOS) fails. At that bias (0.45 um NMOS and 0.40 um PMOS, |VGS| 1 V, |VDS| 1.5 V, VSB 0.4 V) the AC drain and source currents differ from the table's cdd and css by -4.8% and +8.7% (NMOS) and -1.2% and +2.6% (PMOS), so those two are held only to the table's own terms.
+tests/test_characterise.py compares a table point with a separate ngspice operating point (gm and gds) and AC run, and gm/ID in deep weak inversion with 1/(n UT) from the subthreshold slope of the same sweep (0.8% apart for NMOS at 0.45 um, ss). The lookup at the operating point's gm/ID must land on the grid point, and its cgg and fT are held within 0.01% of the AC gate current (they agree to 3e-7), so an overlap counted twice (+3.8 fF on the 10 um NMOS) fails. At that bias (0.45 um NMOS and 0.40 um PMOS, |VGS| 1 V, |VDS| 1.5 V, VSB 0.4 V) the AC drain and source currents differ from the table's cdd and css by -4.8% and +8.7% (NMOS) and -1.2% and +2.6% (PMOS), so those two are held only to the table's own terms. cdg is held within 3% of the drain current of the gate step, read with the gate resistance off (about 1% under cdg at that bias), so cgd in its place or cdg without its overlap fails.
 
-tests/test_tables.py holds the lookup's cgg, cgs, cgd, cdd and css within 1 aF/um of the sums of a synthetic model whose terms all differ in size, and its fT against gm/(2 pi C) with C from the model's own sum. It refuses garbled and truncated data files, a missing or garbled .json, data in double precision, in Fortran order, of another shape or layout, a value past the single-precision range when written (3.5e38, while 3.0e38 is stored), and a value that is not finite or not positive in a lookup's stencil, while a lookup whose stencil misses that value goes on. The cases of the sweep reader each run a small characterisation whose output is broken on purpose (a log at 28 C, a row count changed in the log, a raw file one plot short, VDS half a step off the grid), and each must fail with the reader's message and leave no table. Capacitances in farads are compared with an explicit absolute tolerance, because pytest.approx otherwise accepts 1e-12 (1 pF).
+tests/test_tables.py holds the lookup's cgg, cgs, cgd, cdg, cdd and css within 1 aF/um of the sums of a synthetic model whose terms all differ in size, and its fT against gm/(2 pi C) with C from the model's own sum. It refuses garbled and truncated data files, a missing or garbled .json, data in double precision, in Fortran order, of another shape or layout, a value past the single-precision range when written (3.5e38, while 3.0e38 is stored), and a value that is not finite or not positive in a lookup's stencil, while a lookup whose stencil misses that value goes on. The cases of the sweep reader each run a small characterisation whose output is broken on purpose (a log at 28 C, a row count changed in the log, a raw file one plot short, VDS half a step off the grid), and each must fail with the reader's message and leave no table. Capacitances in farads are compared with an explicit absolute tolerance, because pytest.approx otherwise accepts 1e-12 (1 pF).
 
 ## Mismatch fit
 

@@ -103,7 +103,7 @@ With `--model gmid` the same walk reads the device tables of every locked corner
 | lengths | 0.45 to 4 um, the ten tabled ones | the area optimum takes the shortest tabled length that gives at least its area |
 | L5, L6 to L8 | 0.8 um, 1 um | M5 short so that C1 stays small; its density is the one that gives VGS5 = VGS3 at tt (review R3) |
 | second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives at least 67 deg with 2.5 |
-| phase margin target | the limit and 6 deg, on the loop model at every corner and load | the extracted block reads 3 to 4 deg under the loop model with the kit's pre_layout flag restored (section Other specifications) |
+| phase margin target | the limit and 6 deg, on the loop model at every corner and load | with the kit's pre_layout flag restored the extracted blocks read 1.2 deg (specs/miller.toml) and 1.7 deg (CL 5 pF) under the loop model (doc/verify.md) |
 | GBW margin | 15% at the slow corner, CC at that corner's section | review R1 asks 10%; the loop model reads about 3% high and the extraction takes 2%, so the first block built with 10% reached only 10.73 MHz at ss (design note, Attempts) |
 | crossover factor | from the loop model at the slow corner | 0.93 on the first pass only |
 | RC | 1.2 times the rule of review R8 and R9 | |
@@ -113,7 +113,7 @@ With `--model gmid` the same walk reads the device tables of every locked corner
 
 The model looks every device up at its own terminal voltages: N1 at VGS3, N2 at VGS5, OUT at the common mode, and the pair's source at the common mode plus VSG1 with its bulk at VDD, so the pair sees its real source-bulk voltage (review R5). A device is sized at its slowest corner, the one where its gm/ID at the chosen current density is least. gm1 is sized for the GBW at the corner where the loop model's GBW is least (ss), with CC at that corner's capacitor section and the crossover factor that the loop model finds there. gm5 comes from the second-pole rule with the device load on OUT added to CL, scaled until the rule holds at every corner and the loop model's phase margin reaches its target at every corner and load (section Phase margin target). The offset takes the threshold and current-factor coefficients fitted per instance, and the width and length draws of each unit at its own bias, the length draw's current change taken from the slope of ln ID against ln L between neighbouring tabled lengths.
 
-The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ and OUT exactly, with the mirror doublet, RC and CC, Cgd5 and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC (carried as RC times gm5, so that it follows gm5 within a pass) and the offset draws go back into the next pass of the walk until they settle within 0.1% (section Settling). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
+The loop model (bugsizer/loop.py) solves the small-signal core at N1, N2, NZ, OUT and IBIAS exactly, with the mirror doublet and the diode's charge partition, the feedforward of M1 and M4 through cdg, RC and CC, Cgd5, the gates of M1 on OUT, the bias line that OUT drives through Cgd6, and CL, at every corner with the rppd and cmim simulated at that corner's sections and temperature. C1, C2, CC at the slow corner, the crossover factor, RC (carried as RC times gm5, so that it follows gm5 within a pass) and the offset draws go back into the next pass of the walk until they settle within 0.1% (section Settling). tests/test_loop.py holds the loop model against a linear SPICE circuit of the same elements in the loop bench within 0.04% and 0.004 deg.
 
 ### Loads
 
@@ -125,7 +125,7 @@ The area optimum picks the shortest tabled length that gives the pair and the mi
 
 ### Phase margin target
 
-gm5 is raised above the second-pole rule where the loop model's least phase margin over the corners and both loads falls under the limit plus pm_margin_deg. The step is half a Newton step on the slope of that margin against the size of the second stage, with M5 and M6 grown at their densities and RC following 1/gm5, and at most a factor of 2 either way. The 6 deg cover the model's own error (0.6 deg at 10 pF to 1.6 deg at 1 pF at schematic level, doc/verify.md), the extraction and the pre_layout flag (design review R10). On specs/miller.toml the rule alone leaves 67.3 deg, so the target changes nothing there. With CL 5 pF the mirror doublet sits near three times the GBW and the rule alone left 63.8 deg, so the target grows gm5 by 17%.
+gm5 is raised above the second-pole rule where the loop model's least phase margin over the corners and both loads falls under the limit plus pm_margin_deg. The step is half a Newton step on the slope of that margin against the size of the second stage, with M5 and M6 grown at their densities and RC following 1/gm5, and at most a factor of 2 either way. The loop model reads the phase margin 0.6 to 0.8 deg under the loop bench at schematic level (doc/verify.md), so the 6 deg cover the extraction and the pre_layout flag (design review R10). On specs/miller.toml the rule alone leaves 65.6 deg, so the target grows gm5 by 4%. With CL 5 pF the mirror doublet sits near three times the GBW and the rule alone leaves 61.0 deg, so the target grows gm5 by 52%.
 
 ### Supply current
 

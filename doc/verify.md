@@ -79,14 +79,14 @@ After `make signoff`, the extracted netlist is newer than the design point, and 
 
 ## What the gm/ID walk still gets wrong
 
-- GBW 3% high at every corner. gm1 is 1.4% high, and the bias line, which the loop model leaves out, takes another 2% (see The mirror node and the phase margin below).
-- The phase margin 0.5 to 2.1 deg high, most at ff with CL 1 pF. The gate of M1 in the follower accounts for it, and the mirror node for almost none (see below).
+- GBW 3% high at every corner. gm1 is 1.4% high, and the bias line, which the loop model then left out, takes another 2% (see The mirror node and the phase margin below). The loop model now carries the bias line and reads the GBW 0.2% to 0.7% low (see The loop model with these terms).
+- The phase margin 0.5 to 2.1 deg high, most at ff with CL 1 pF. The gate of M1 in the follower accounts for it, and the mirror node for almost none (see below). The loop model now reads it 0.6 to 0.8 deg low.
 - The second pole 5% to 7% low and the zero 11% to 12% too far out. The closed forms leave Cgd5 and the RC pole out. On the small-signal core of tests/test_verify.py the textbook second pole is 8% under the exact root, the same sense.
 - The slew rate 14% to 16% high. The falling edge reads 13.6 V/us at tt, near I0/CC (13.2 V/us), and the rising edge 11.2 V/us. While OUT rises, the bias line moves with it through the overlap capacitance of M6, and M7 loses about 10 uA of I0 (tests/test_stretch_benches.py). The rest of the shortfall is not explained yet. The stretch row slew_rate is met with twice its limit all the same.
 
 ## The mirror node and the phase margin
 
-The loop model carries the mirror node N1 as gm3 beside cm = cgg3 + cdd3 - 2 cgd3 + cgg4 + cdd1, which puts the mirror pole at gm3/(2 pi cm) and the doublet's zero at twice it. verify measures that node on its own. It injects an AC current into N1 with the loop closed at DC only, holds N2 at AC ground with 1 F so that every capacitance on N1 goes to ground as in cm, and fits g + sC to the admittance over the decade centred on the -3 dB point. The fit must match within 5%. tests/test_mirror_pole.py checks it on N1 of tests/cases/small_signal_miller.spice (within 1%) and adds a second path, the sum over every device with a terminal on N1 of its operating-point capacitances. PSP gives the charge derivatives cxy = -dQx/dVy, which are not reciprocal, so the sum takes the block of the terminals on N1 with those signs and adds each overlap and junction once. N2 must be held, because with N2 free Cgd4 couples the high-gain node N2 back into N1, and N1 is no longer a single pole.
+Up to commit a0f66ae the loop model carried the mirror node N1 as gm3 beside cm = cgg3 + cdd3 - 2 cgd3 + cgg4 + cdd1, which puts the mirror pole at gm3/(2 pi cm) and the doublet's zero at twice it. verify measures that node on its own. It injects an AC current into N1 with the loop closed at DC only, holds N2 at AC ground with 1 F so that every capacitance on N1 goes to ground as in cm, and fits g + sC to the admittance over the decade centred on the -3 dB point. The fit must match within 5%. tests/test_mirror_pole.py checks it on N1 of tests/cases/small_signal_miller.spice (within 1%) and adds a second path, the sum over every device with a terminal on N1 of its operating-point capacitances. PSP gives the charge derivatives cxy = -dQx/dVy, which are not reciprocal, so the sum takes the block of the terminals on N1 with those signs and adds each overlap and junction once. N2 must be held, because with N2 free Cgd4 couples the high-gain node N2 back into N1, and N1 is no longer a single pole.
 
 The walk's point of specs/miller.toml was made by `bugsizer size miller --spec specs/miller.toml --model gmid --out build/miller` and `bugsizer netlist build/miller` on the sources of commit 1c6db22. The figures below come from `bugsizer verify build/miller --corners tt,sf_hot --extracted ''` and `python doc/pm_budget.py build/miller --corners tt,sf_hot` on commit a0f66ae, at schematic level.
 
@@ -109,7 +109,7 @@ The fit and the operating point's sum agree within 0.5%. The loop model's pole i
 
 The trim DAC's switches add 1.6 fF to N1.
 
-tests/test_mirror_pole.py holds the loop model's pole within 30% of the fitted one at tt and sf_hot. That bound passes the present 20% and fails a factor of 2 either way or a dropped gate of M3 or M4, each of which would lift the model's pole to 1.44 times the simulated one. A dropped drain of M1 would move the model to 9% under the simulated pole. The same test at 10% is a strict miss in tests/misses.md, so it fails on that change too.
+With the partition in cm (see The loop model with these terms), the model's pole lies 9% under the fitted one at tt and sf_hot, and tests/test_mirror_pole.py holds it within 10% there. That goal fails the old cm (20% under) and a dropped gate of M3 or M4 (40% to 80% over). A dropped drain of M1 or a partition counted twice stays inside it (6% over), so tests/test_corners.py holds each term of cm on devices whose capacitances all differ.
 
 ### Phase margin, term by term
 
@@ -152,23 +152,32 @@ What we read from it:
 - The tables' capacitances of the second stage (C1, C2, Cgd5 with gm5) take 0.47 deg to 0.58 deg off and hide part of the error.
 - The bias line moves the GBW most. OUT drives IBIAS through Cgd6 of 31 units (68 fF), and IBIAS, which carries 2.1 pF, moves M6 with it. Holding IBIAS raises the GBW by 2.2% at tt and CL 10 pF, and gm1 from the tables adds 1.5%.
 
-### A loop model with these terms
+### The loop model with these terms
 
-We did not change the loop model. The following terms, evaluated from the operating point, put loop.figures' structure within 0.33 deg and 0.6% of the bench at tt and sf_hot and both loads, against +1.6 deg and 3% today:
+The loop model now carries all five terms, each element taken from the tables at the corner's bias (bugsizer/corners.py):
 
-- cm = cgg3 + cdd3 - cgd3 - cdg3 + cgg4 + cdd1, with cdg counted like cgd (intrinsic plus the overlap cgdol).
-- The mirror path (gm3 - s cdg4)/(gm3 + g1 + s cm) in place of gm3/(gm3 + g1 + s cm).
-- The pair's drive gm1/2 + (gm1/2 - s cdg1) times the mirror path, in place of gm1/2 times (1 plus the mirror path).
-- At OUT the gates of M1, c2 + cgg1 - cgs1/2.
-- At OUT the bias line, go + (gm6 - s cdg6) s cgd6 / (gm8 + s Cbias), with Cbias every capacitance on IBIAS (2.14 pF at tt).
+- cm = cgg3 + cdd3 - cgd3 - cdg3 + cgg4 + cdd1. characterise saves PSP's cdg (-dQd/dVg), and the lookup adds the drain overlap cgdol to it as it does to cgd.
+- The drain current of M4 is (gm3 - s cdg4) v(N1), and that of M1 is (gm1/2 - s cdg1) times half the input.
+- The gates of M1 load OUT with cin = cgg1 - cgs1/2.
+- The bias line adds (gm6 - s cdg6) s cgd6 / (gbias + s cbias) to go, with gbias = gm8 + gds8 and cbias the gates of M6 and M7 and the diode M8. The trim DAC is sized after the walk settles, so the gates of its unit sources are left out. They add 209 fF (10%) to IBIAS at tt, and the whole DAC moves the nodal model's phase margin by 0.05 deg at most.
 
-| terms with | tt, 10 pF | tt, 1 pF | sf_hot, 10 pF | sf_hot, 1 pF |
-|---|---|---|---|---|
-| operating-point elements, GBW against the bench | -0.5% | -0.6% | -0.5% | -0.6% |
-| operating-point elements, phase margin against the bench (deg) | +0.25 | +0.11 | +0.33 | +0.20 |
-| tables' elements, GBW against the bench | +0.5% | +0.6% | +0.3% | +0.4% |
-| tables' elements, phase margin against the bench (deg) | -0.76 | -0.63 | -0.79 | -0.70 |
+The second pole, the zero and the mirror pole keep their textbook closed forms. tests/test_characterise.py holds cdg against the drain current of a gate step at 1 kHz. The kit's gate resistance adds gm Rg Cgg to that current (15% of cdg for one 10 um finger at 0.45 um), so the test sets RSHG and RGO to 0, and the current then reads about 1% under cdg.
 
-The tables carry no cdg, so characterise.py has to save it before corners.py can use the first three terms. With the tables' present capacitances the extended model reads the phase margin 0.6 deg to 0.8 deg low. Tables made at the drawn number of fingers, or a drain junction and NMOS fringe scaled to it, would remove most of that.
+`bugsizer verify build/miller --corners tt,ss,ff,ss_bcs,ff_hot,sf_hot --extracted ''` on the sources of commit 5ce717b gave the errors below (simulated minus predicted, as above). The walk's point itself moves with the model (3% more gm5, 473 uA at sf_hot), so the before column is the same command on the point of commit fb0cc0e.
 
-What was not run: ss, ff, ss_bcs and ff_hot, the extracted netlist and a second design point, such as one with a 5 pF load, where the mirror pole lies nearer the GBW.
+| corner | GBW, 10 pF, before | after | GBW, 1 pF, before | after | PM, 10 pF, before (deg) | after | PM, 1 pF, before (deg) | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.9% | +0.4% | -3.0% | +0.4% | -0.62 | +0.72 | -1.62 | +0.73 |
+| ss | -3.0% | +0.2% | -3.1% | +0.2% | -0.43 | +0.68 | -1.32 | +0.69 |
+| ff | -2.8% | +0.7% | -2.9% | +0.7% | -0.81 | +0.74 | -1.97 | +0.76 |
+| ss_bcs | -2.9% | +0.4% | -3.0% | +0.4% | -0.28 | +0.65 | -1.32 | +0.68 |
+| ff_hot | -2.7% | +0.6% | -2.8% | +0.6% | -0.44 | +0.57 | -1.49 | +0.63 |
+| sf_hot | -2.7% | +0.7% | -2.8% | +0.7% | -0.35 | +0.61 | -1.42 | +0.67 |
+
+On the point of tests/cases/spec_gbw5_cl5.toml, where the mirror pole lies near three times the GBW, the same command reads the GBW 0.0% to 0.6% and the phase margin 0.59 to 0.83 deg above the model at every corner and load, where the model of commit fb0cc0e read the phase margin 1.5 to 2.7 deg high.
+
+`python doc/pm_budget.py build/miller --corners tt,sf_hot` on the same commit now takes out only the terms that the model still leaves out. The model on operating-point elements reads the phase margin 0.04 to 0.35 deg high and the GBW 0.7% to 0.8% low. The tables' values take 0.8 to 1.0 deg off that, most of it through cm (+7%), C1 (+13%), gm5 (-0.6%), gm3 (-2%) and Cgd5 (+35%), so the walk's prediction errs on the safe side. The excess capacitance is mostly the drain junction and the NMOS gate-drain fringe, which the tables take at one finger. Scaling them to the drawn fingers would recover about 0.5 deg. We have not done it.
+
+After `signoff run signoff/miller.toml --only drc,lvs,pex`, `bugsizer verify build/miller --corners tt,ss,ff,ss_bcs,ff_hot,sf_hot` runs the benches on the rc-extracted netlist. Its least phase margin is 65.85 deg at sf_hot with CL 10 pF, 0.17 deg under the model's 66.02 deg, and `bugsizer prelayout build/signoff/miller/netlists/miller.spice`, with the kit's pre_layout flag restored, reads 64.80 deg there. The point of tests/cases/spec_gbw5_cl5.toml, extracted the same way and checked with `--limits build/cases/gbw5_cl5/limits.toml`, reads 65.42 deg and 64.29 deg at sf_hot with CL 5 pF against 66.01 deg predicted. So the extraction and the flag take 1.2 deg and 1.7 deg off the corrected model's least margin, where they took 2.1 deg and 4.4 deg off the model of commit fb0cc0e on its own points.
+
+What was not run: the budget at ss, ff, ss_bcs and ff_hot, and the sign-off of the two other specifications of our own. The point of tests/cases/spec_gbw20_cl10.toml now takes 26% more gm5, fails its supply row (1562 uA against 1372 uA) and is refused by the layout generator.
