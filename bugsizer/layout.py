@@ -154,6 +154,25 @@ def write_trim(layout, point):
     return Trim(cell, boundary, rings, spines, codes)
 
 
+def vss_strap(driver, mirror, heads):
+    """The Metal1 strap from the M5 ring to the mirror ring, or None where no level is clear.
+
+    It crosses RC above its top head or, for an RC longer than the M5 block, over its body
+    between the heads, and it must lie inside both rings' height.
+    """
+    def strap_at(top):
+        return db.Box(driver.right - TAP_WIDTH + TAP_METAL_INSET, top - WIDE,
+                      mirror.left + TAP_WIDTH - TAP_METAL_INSET, top)
+
+    def clear(box):
+        return (box.bottom >= max(mirror.bottom, driver.bottom) + TAP_METAL_INSET
+                and all(box.bottom >= head.top + RING_GAP or box.top <= head.bottom - RING_GAP for head in heads))
+
+    highest = min(driver.top, mirror.top) - TAP_METAL_INSET
+    tops = [highest] + [head.bottom - RING_GAP for head in reversed(heads) if head.bottom - RING_GAP < highest]
+    return next((strap_at(top) for top in tops if clear(strap_at(top))), None)
+
+
 def write_core(layout, point):
     """The whole core: both central cells, the M5 array, the M6 to M8 array, CC and RC, wired."""
     units = [point.mos(name) for name in ("M6", "M7", "M8")]
@@ -197,8 +216,16 @@ def write_core(layout, point):
 
     column_b = max(sources.boundary.right, extent.transformed(at).right + RC_CLEAR) + COLUMN_GAP
     pair = place(pair, db.Trans(db.Trans.M90, column_b + pair.boundary.right, -pair.boundary.bottom))
-    mirror = place(mirror, db.Trans(db.Trans.R180, pair.spines["N2"].center().x + mirror.spines["N2"].center().x,
-                                    pair.boundary.top + BLOCK_GAP + mirror.boundary.top))
+    # A tall M6 to M8 array lifts M5 past the mirror, and the mirror is then raised until the
+    # VSS strap between their rings finds a level clear of RC's heads.
+    turned = db.Trans(db.Trans.R180, pair.spines["N2"].center().x + mirror.spines["N2"].center().x,
+                      pair.boundary.top + BLOCK_GAP + mirror.boundary.top)
+    lift = 0
+    while vss_strap(driver.ring, mirror.moved(db.Trans(0, lift) * turned).ring, heads) is None:
+        lift += TRACK
+        if lift > driver.ring.height() + mirror.ring.height():
+            raise design_point.DesignError("RC and the mirror load do not leave room for VSS beside M5")
+    mirror = place(mirror, db.Trans(0, lift) * turned)
 
     # CC ABOVE THE BLOCKS
     cap = point.passives["CC"]
@@ -249,20 +276,8 @@ def write_core(layout, point):
     canvas.pin(METAL1, "VDD", middle - WIDE // 2, 0, middle + WIDE // 2, TRACK)
 
     # VSS
-    # Metal1 from the M5 ring to the mirror ring, across RC above its top head
-    # or, for an RC longer than the M5 block, over its body between the heads,
-    # and out to the left edge.
-    def strap_at(top):
-        return db.Box(driver.ring.right - TAP_WIDTH + TAP_METAL_INSET, top - WIDE,
-                      mirror.ring.left + TAP_WIDTH - TAP_METAL_INSET, top)
-
-    def clear(box):
-        return (box.bottom >= max(mirror.ring.bottom, driver.ring.bottom) + TAP_METAL_INSET
-                and all(box.bottom >= head.top + RING_GAP or box.top <= head.bottom - RING_GAP for head in heads))
-
-    highest = min(driver.ring.top, mirror.ring.top) - TAP_METAL_INSET
-    tops = [highest] + [head.bottom - RING_GAP for head in reversed(heads) if head.bottom - RING_GAP < highest]
-    strap = next((strap_at(top) for top in tops if clear(strap_at(top))), None)
+    # Metal1 from the M5 ring to the mirror ring, then out to the left edge.
+    strap = vss_strap(driver.ring, mirror.ring, heads)
     if strap is None:
         raise design_point.DesignError("RC and the mirror load do not leave room for VSS beside M5")
     canvas.box(METAL1, strap.left, strap.bottom, strap.right, strap.top)

@@ -12,7 +12,7 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - covered by
    * - R1
      - gm1 sized at ss with CC at wcs, the crossover factor and 10% margin
-     - The gbw row of ``signoff run signoff/miller.toml`` at ss, after extraction with CC at its wcs value: 11.16 MHz on the walk's block (10.97 MHz in the pre_layout check) at commit 343428a, where the walk sizes for 15% because its loop model reads about 3% high; the hand point read 11.40 MHz at commit 13a7504. ``tests/test_hand_point.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the hand point to 11 MHz at ss from the simulated gm1 and the wcs CC. ``tests/test_gmid_walk.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the gm/ID walk's predicted GBW at ss to at least 11 MHz (11.50 MHz with the 15% margin), and ``test_loop_gbw_against_the_bench`` compares the loop model with the loop bench at tt, ss and ff (3.2% to 3.4% high, past the 3% goal, listed in tests/misses.md).
+     - The gbw row of ``signoff run signoff/miller.toml`` at ss, after extraction with CC at its wcs value: 11.16 MHz on the walk's block (10.97 MHz in the pre_layout check) at commit 343428a, where the walk sizes for 15% because its loop model reads about 3% high; the hand point read 11.40 MHz at commit 13a7504. ``tests/test_hand_point.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the hand point to 11 MHz at ss from the simulated gm1 and the wcs CC. ``tests/test_gmid_walk.py::test_gbw_at_ss_has_the_margin_of_review_r1`` holds the gm/ID walk's predicted GBW at ss to at least 11 MHz (11.50 MHz with the 15% margin), and ``test_loop_gbw_against_the_bench`` compares the loop model with the loop bench at tt, ss and ff (0.2% to 0.7% low since the loop model carries the gates of M1 on OUT and the bias line, doc/verify.md; 3.0% to 3.2% high before).
    * - R2
      - the walk writes the design point with FAILED hypotheses and exits 0; RC = 1/gm5 at tt, later replaced by the rule of R8 and R9
      - RC = 1/gm5 at tt was replaced by the rule of R8 and R9, which the rows below cover. ``tests/test_walk.py::test_gbw_just_past_a_hypothesis`` runs the square-law walk at a GBW 1% past the one at which a hypothesis fails: it prints FAILED, records it, writes a design point that loads, and exits 0 (and 1% short of it, nothing fails). The gm/ID walk prints every hypothesis at every locked corner with its margin, and all 57 hold on its own point (doc/sizing.md); tests/test_corners.py holds each kind of hypothesis just inside and just past its limit through the printed and recorded status. The gm5_factor fault entry (signoff/miller.toml) rebuilds the block from the walk with the factor of its gm5 rule dropped, and ``signoff run`` finds it at 47.53 deg at ss_bcs (faults PASS); ``tests/test_sized_block.py`` checks that the faulted walk prints FAILED on the compensation rule at every corner and still writes its design point.
@@ -21,7 +21,7 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
      - The supply_current and phase_margin rows of ``signoff run signoff/miller.toml`` at every locked corner after extraction (at most 443.1 uA, at least 65.38 deg in ``.ci/run`` at commit 13a7504), and ``tests/test_hand_point.py::test_vgs5_follows_vgs3`` at every corner on the hand point (M5 at 0.8 um, M3 at 2 um). ``tests/test_gmid_walk.py::test_vgs5_follows_vgs3`` holds the gm/ID walk's point to 20 mV at every corner (at most 15.7 mV, at ss and ss_bcs).
    * - R4
      - stability judged by the phase margin of a loop model with the mirror doublet
-     - The phase_margin row of ``signoff run signoff/miller.toml`` judges stability by the loop bench's phase margin, mirror doublet included, at every corner with CL 1 pF and 10 pF. The gm/ID walk's loop model (bugsizer/loop.py) has the mirror doublet, RC, CC and Cgd5; ``tests/test_loop.py`` holds it against a linear SPICE circuit of the same elements in the loop bench, and ``tests/test_gmid_walk.py::test_loop_phase_margin_against_the_bench`` against the walk's own core at tt, ss and ff (within 2 deg except ff with CL 1 pF, 2.11 deg, an xfail listed in tests/misses.md). ``bugsizer verify`` sets the loop model's GBW and phase margin beside the loop bench at tt, ss and ff with both loads, and its second pole and zero beside a fit to the simulated response (doc/verify.md, ``make verify``, outside CI); ``tests/test_verify.py`` holds the fit to the exact roots of the small-signal core.
+     - The phase_margin row of ``signoff run signoff/miller.toml`` judges stability by the loop bench's phase margin, mirror doublet included, at every corner with CL 1 pF and 10 pF. The gm/ID walk's loop model (bugsizer/loop.py) has the mirror doublet with the diode's charge partition, the feedforward through cdg, RC, CC, Cgd5, the gates of M1 on OUT and the bias line, and the walk raises gm5 until it shows the limit and 4.5 deg at every corner and load; ``tests/test_loop.py`` holds it against a linear SPICE circuit of the same elements in the loop bench, and ``tests/test_gmid_walk.py::test_loop_phase_margin_against_the_bench`` against the walk's own core at tt, ss and ff (within 2 deg; 0.6 deg to 0.8 deg low with the terms of doc/verify.md, section The loop model with these terms). ``bugsizer verify`` sets the loop model's GBW and phase margin beside the loop bench at tt, ss and ff with both loads, and its second pole and zero beside a fit to the simulated response (doc/verify.md, ``make verify``, outside CI); ``tests/test_verify.py`` holds the fit to the exact roots of the small-signal core.
    * - R5
      - tables keyed by section, temperature and supply; VSB swept; wrong temperature refused
      - ``tests/test_tables.py::test_table_at_another_temperature_is_refused`` and ``test_table_at_another_supply_is_refused`` (a table asked for at another temperature or supply is refused), ``tests/test_characterise.py::test_section_at_two_conditions`` (mos_ff at -40 C and 3.3 V and at 125 C and 3.0 V gives two tables, and each corner finds its own), ``tests/test_tables.py::test_table_by_corner_name`` and ``test_corners_with_the_same_conditions_share_a_table`` (the lookup by corner name), ``tests/test_characterise.py::test_table_name_and_metadata`` (tables named and stamped by device, section, temperature and supply), ``tests/test_characterise.py::test_bad_input_writes_nothing`` (the corner nokit), ``tests/test_tables.py::test_garbled_file`` and ``test_missing_file``, and ``tests/test_tables.py::test_bias_just_outside_the_grid`` (VSB swept from 0 to 1.2 V, and a VSB off the grid refused). ``tests/test_gmid_walk.py::test_saturation_at_ss_against_the_follower`` holds the gm/ID walk's saturation figures at ss, 3.0 V and inputs of 1.5 V and 1.65 V, with the pair's real VSB, against the follower's operating point (every device within 30 mV, the VSB within 30 mV), and tests/test_corners.py has a case just past the 100 mV headroom.

@@ -429,8 +429,8 @@ def test_failed_hypothesis_is_printed_and_recorded(sized, monkeypatch):
     result, _ = analyse(sized, monkeypatch, figures={("ss_bcs", 10e-12): {"pm_deg": 57.0}})
     lines = [line for line in walk.report(result).splitlines()
              if line.startswith("| phase margin | ss_bcs | loop model, CL 10 pF")]
-    assert lines == ["| phase margin | ss_bcs | loop model, CL 10 pF, the limit and 6 deg (deg) | 57.000 | 66.000 | "
-                     "-14% | FAILED | 11 |"]
+    assert lines == ["| phase margin | ss_bcs | loop model, CL 10 pF, the limit and 4.5 deg (deg) | 57.000 | 64.500 | "
+                     "-12% | FAILED | 11 |"]
     point = tomllib.loads(design.from_walk(result, "bugsizer size miller", "gmid", {}))
     status = {(row["name"], row.get("corner", "")): row["status"] for row in point["hypothesis"]
               if "CL 10 pF" in row["assumed"] or row["name"] != "phase margin"}

@@ -634,3 +634,24 @@ def test_trim_refuses_switches_and_inverters_of_two_units(tmp_path):
     data["device"]["MIP"]["l_um"] = 0.5
     with pytest.raises(design.DesignError, match="MS and MIP"):
         _build(tmp_path, dump(data))
+
+
+# VSS STRAP BETWEEN M5 AND THE MIRROR
+def rings(mirror_bottom, mirror_top):
+    return db.Box(0, 100_000, 40_000, 160_000), db.Box(80_000, mirror_bottom, 140_000, mirror_top)
+
+
+def test_strap_lies_inside_both_rings_and_clear_of_the_heads():
+    driver, mirror = rings(60_000, 140_000)
+    heads = [db.Box(42_000, 99_900, 46_000, 100_200), db.Box(42_000, 130_000, 46_000, 130_300)]
+    strap = layout.vss_strap(driver, mirror, heads)
+    assert strap.top <= min(driver.top, mirror.top) and strap.bottom >= max(driver.bottom, mirror.bottom)
+    assert all(strap.bottom >= head.top + arrays.RING_GAP or strap.top <= head.bottom - arrays.RING_GAP
+               for head in heads)
+
+
+@pytest.mark.parametrize("mirror_top, found", [(100_000 + arrays.WIDE + 2 * arrays.TAP_METAL_INSET + 10, True),
+                                               (100_000 + arrays.WIDE + 2 * arrays.TAP_METAL_INSET - 10, False)])
+def test_strap_needs_the_rings_to_overlap_by_its_width(mirror_top, found):
+    driver, mirror = rings(60_000, mirror_top)
+    assert (layout.vss_strap(driver, mirror, []) is not None) == found

@@ -195,4 +195,4 @@ def test_garbled_margin(key, value, message):
 
 def test_margins_are_read():
     found = walk.settings(models.load_params(ROOT / "specs" / "miller-gmid.toml")["choices"])
-    assert (found.supply_margin, found.pm_margin) == (0.02, 6.0)
+    assert (found.supply_margin, found.pm_margin) == (0.02, 4.5)

@@ -102,9 +102,9 @@ With `--model gmid` the same walk reads the device tables of every locked corner
 | gm/ID of M1, M3 and M6 to M8 at tt | 16, 9, 8 | pair in moderate inversion, mirror low for offset, sources with headroom |
 | lengths | 0.45 to 4 um, the ten tabled ones | the area optimum takes the shortest tabled length that gives at least its area |
 | L5, L6 to L8 | 0.8 um, 1 um | M5 short so that C1 stays small; its density is the one that gives VGS5 = VGS3 at tt (review R3) |
-| second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives at least 67 deg with 2.5 |
-| phase margin target | the limit and 6 deg, on the loop model at every corner and load | with the kit's pre_layout flag restored the extracted blocks read 1.2 deg (specs/miller.toml) and 1.7 deg (CL 5 pF) under the loop model (doc/verify.md) |
-| GBW margin | 15% at the slow corner, CC at that corner's section | review R1 asks 10%; the loop model reads about 3% high and the extraction takes 2%, so the first block built with 10% reached only 10.73 MHz at ss (design note, Attempts) |
+| second-pole ratio | 2.5, held at every corner | the lecture's 3 held at ff costs 65 uA more, and the loop model gives 65.6 deg at sf_hot with 2.5 |
+| phase margin target | the limit and 4.5 deg, on the loop model at every corner and load | extraction with the kit's pre_layout flag restored took up to 1.9 deg off the loop model's figure, and 2.5 deg more is kept (section Phase margin target) |
+| GBW margin | 15% at the slow corner, CC at that corner's section | review R1 asks 10%; the extraction and the pre_layout flag take 2% to 3%, and the first block built with 10% reached only 10.73 MHz at ss under the earlier loop model, which read 3% high (design note, Attempts) |
 | crossover factor | from the loop model at the slow corner | 0.93 on the first pass only |
 | RC | 1.2 times the rule of review R8 and R9 | |
 | designed sigma | 0.8 mV (review R7) | |
@@ -125,11 +125,11 @@ The area optimum picks the shortest tabled length that gives the pair and the mi
 
 ### Phase margin target
 
-gm5 is raised above the second-pole rule where the loop model's least phase margin over the corners and both loads falls under the limit plus pm_margin_deg. The step is half a Newton step on the slope of that margin against the size of the second stage, with M5 and M6 grown at their densities and RC following 1/gm5, and at most a factor of 2 either way. The loop model reads the phase margin 0.6 to 0.8 deg under the loop bench at schematic level (doc/verify.md), so the 6 deg cover the extraction and the pre_layout flag (design review R10). On specs/miller.toml the rule alone leaves 65.6 deg, so the target grows gm5 by 4%. With CL 5 pF the mirror doublet sits near three times the GBW and the rule alone leaves 61.0 deg, so the target grows gm5 by 52%.
+gm5 is raised above the second-pole rule where the loop model's least phase margin over the corners and both loads falls under the limit plus pm_margin_deg. The step is half a Newton step on the slope of that margin against the size of the second stage, with M5 and M6 grown at their densities and RC following 1/gm5, and at most a factor of 2 either way. The loop model reads the phase margin 0.6 to 0.8 deg under the loop bench at schematic level (doc/verify.md). On four extracted blocks with the pre_layout flag restored (design review R10) the least phase margin lay 0.7 to 1.9 deg under the loop model's, so the target is the limit and 4.5 deg, which keeps about 2.5 deg after extraction. On specs/miller.toml the rule alone leaves 65.6 deg, so the target changes nothing there. With CL 5 pF the mirror doublet sits near three times the GBW and the rule alone leaves 61.0 deg, so the target grows gm5.
 
 ### Supply current
 
-The supply row is the worst corner of IB plus M6 and M7 mirrored from M8 by their drawn unit counts at their own VDS (the table's current density at VSG8 and the device's VDS, against M8's), plus the trim DAC. It is held to the limit less supply_margin (2%), so that no point is sized to its limit by a hair. On the walk's point the prediction meets the supply bench within 0.01% at tt and sf_hot (tests/test_gmid_walk.py). The walk's plain sum IB + I0 + I5 read 1.4% low on the 1000 uA point of the review, because its M7 was drawn 1.2% wider than asked and its M6 saw a larger VDS than M8.
+The supply row is the worst corner of IB plus M6 and M7 mirrored from M8 by their drawn unit counts at their own VDS (the table's current density at VSG8 and the device's VDS, against M8's), plus the trim DAC. It is held to the limit less supply_margin (2%), so that no point is sized to its limit by a hair. On the walk's point the prediction meets the supply bench within 0.01% at tt and sf_hot (tests/test_gmid_walk.py). The walk's plain sum IB + I0 + I5 read 1.4% low on a point sized for GBW 20 MHz and 1000 uA at commit 3f7c8b8 (985.4 uA against 998.9 uA after extraction), because its M7 was drawn 1.2% wider than asked and its M6 saw a larger VDS than M8.
 
 The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21, with the 10% GBW margin it had then. With 15% the block draws 451.9 uA and predicts 11.50 MHz at ss (design note, Design point).
 
