@@ -23,7 +23,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bugsizer design tests/cases/miller-hand.toml build/miller` (`make hand-point`) | a typed design point | build/miller/design.toml, after checking it |
 | `bugsizer netlist build/miller` | build/miller/design.toml | miller.spice (core), miller_pair.spice, miller_mirror.spice, miller_trim.spice |
 | `bugsizer layout build/miller` | build/miller/design.toml | miller.gds (core), miller_pair.gds, miller_mirror.gds, miller_trim.gds |
-| `bugsizer prelayout build/signoff/miller/netlists/miller.spice` (`make prelayout`) | the core extracted by `signoff run`, the locked limits | the loop bench at every locked corner with the kit's pre_layout=1 restored, the gbw and phase_margin rows held to their limits |
+| `bugsizer prelayout build/signoff/miller/netlists/miller.spice` (`make prelayout`) | the core extracted by `signoff run`, the locked limits or those of a case (`--limits`) | the loop bench at every locked corner with the kit's pre_layout=1 restored, the gbw and phase_margin rows held to their limits |
 | `bugsizer trim build/miller --mc 40 [--seed 11]` (outside CI) | a design point, the extracted netlist when it is newer | the trim search on each mismatch sample at tt: untrimmed offset, code and residual per sample, build/miller/trim.csv and a histogram; exit 1 when a sample fails |
 | `bugsizer verify build/miller --corners tt,ss,ff --mc 40 --seed 11` (`make verify`, outside CI) | a design point, the benches | every prediction beside its simulated value and error per corner, the offset sigma over the mismatch samples at tt, build/miller/verify.json, Bode plots and the offset histogram; exit 1 when a run fails |
 | `.venv/bin/python doc/fit_square_law.py build/miller/design.toml build/tables` (`make square-params`) | the walk's design point, the tt tables, the mismatch fits | square-law process parameters of SG13G2 at the walk's bias, tests/cases/sg13g2_square_law.toml |

@@ -20,16 +20,16 @@ The design point is written by the gm/ID walk, `bugsizer size miller --spec spec
 
 | device | kind | W (um) | L (um) | fingers | units | role |
 |---|---|---|---|---|---|---|
-| M1, M2 | sg13_hv_pmos | 329.04 | 0.6 | 24 | 12 | input pair, 66 uA each |
-| M3, M4 | sg13_hv_nmos | 74.16 | 2.0 | 8 | 4 | mirror load |
-| M5 | sg13_hv_nmos | 159.84 | 0.8 | 16 | 4 | second stage, 310 uA |
-| M6 | sg13_hv_pmos | 403.62 | 1.0 | 62 | 31 | second-stage source |
-| M7 | sg13_hv_pmos | 169.26 | 1.0 | 26 | 13 | tail source, 132 uA |
-| M8 | sg13_hv_pmos | 13.02 | 1.0 | 2 | 1 | bias diode, 10 uA |
+| M1, M2 | sg13_hv_pmos | 338.16 | 0.6 | 24 | 12 | input pair, 68 uA each |
+| M3, M4 | sg13_hv_nmos | 76.24 | 2.0 | 8 | 4 | mirror load |
+| M5 | sg13_hv_nmos | 159.52 | 0.8 | 16 | 4 | second stage, 309 uA |
+| M6 | sg13_hv_pmos | 403.62 | 1.0 | 62 | 62 | second-stage source |
+| M7 | sg13_hv_pmos | 175.77 | 1.0 | 27 | 27 | tail source, 136 uA |
+| M8 | sg13_hv_pmos | 13.02 | 1.0 | 2 | 2 | bias diode, 10 uA |
 | CC | cap_cmim | 57.68 x 57.68 | | | 2 | 10.0 pF |
-| RC | rppd | 4.0 | 7.62 | | 1 | 511 ohm at tt |
+| RC | rppd | 4.0 | 7.63 | | 1 | 513 ohm at tt |
 
-The walk sizes the pair for the GBW at ss with CC at its wcs value and the crossover factor of its loop model (0.935), takes the shortest tabled length that gives the pair and the mirror the gate area of the offset optimum (0.6 um and 2 um), keeps M5 at 0.8 um with VGS5 = VGS3 at tt, sizes gm5 for a second pole of 2.5 times the GBW at every corner, and draws RC 1.2 times the rule of design review R8 and R9. Its predictions are 11.50 MHz at ss, at least 67.3 deg of phase margin with CL 10 pF, 451.9 uA and an offset sigma of 0.73 mV at tt.
+The walk sizes the pair for the GBW at ss with CC at its wcs value and the crossover factor of its loop model (0.935), takes the shortest tabled length that gives the pair and the mirror the gate area of the offset optimum (0.6 um and 2 um), keeps M5 at 0.8 um with VGS5 = VGS3 at tt, sizes gm5 for a second pole of 2.5 times the GBW at every corner, checks that its loop model then shows the limit and 4.5 deg of phase margin at every corner and load (it does, so gm5 is not raised on this point), and draws RC 1.2 times the rule of design review R8 and R9. It settles in 7 passes. Its predictions are 11.50 MHz at ss, at least 65.55 deg of phase margin with CL 10 pF (sf_hot), 463.0 uA at sf_hot with the drawn mirrors and the DAC, and an offset sigma of 0.72 mV at tt.
 
 ### Attempts
 
@@ -40,8 +40,9 @@ Each attempt was built by `make design netlist layout cells` and judged by `sign
 | 1 | the walk of doc/sizing.md (10% GBW margin, pair 22 fingers in 11 units a side), sources of commit 6c41ace | 10.73 | 10.55 | 66.33 (sf_hot) | 433.0 |
 | 2 | GBW margin 15%, sources of commit 261f380 | 11.16 | 10.97 | 66.25 (sf_hot) | 453.5 |
 | 3 | an even number of units a side in the pair and the mirror, sources of commit 343428a | 11.16 | 10.97 | 66.16 (sf_hot) | 453.5 |
+| 4 | the trim DAC (commit 90ec39e) and a loop model with the gates of M1 on OUT, the feedforward through cdg and the bias line, which no longer reads the GBW 3% high, sources of commit 67da90e | 11.55 | 11.36 | 65.41 (sf_hot) | 463.2 |
 
-The first point met every row, but with 7% over the GBW limit at ss after extraction and 5.5% with the flag restored, because the loop model reads the GBW about 3% high and the extraction takes another 2%. The GBW margin was raised to 15%, which costs 20 uA. The first two points had 11 units a side in the pair and 3 in the mirror, so the two rows of each array held unequal counts of each side, and the sides shared a centroid in x only. The walk now draws an even number of units a side (12 and 4), which moved no figure by more than 0.1 deg.
+The first point met every row, but with 7% over the GBW limit at ss after extraction and 5.5% with the flag restored, because the loop model reads the GBW about 3% high and the extraction takes another 2%. The GBW margin was raised to 15%, which costs 20 uA. The first two points had 11 units a side in the pair and 3 in the mirror, so the two rows of each array held unequal counts of each side, and the sides shared a centroid in x only. The walk now draws an even number of units a side (12 and 4), which moved no figure by more than 0.1 deg. Attempt 4 sizes gm1 from a loop model that reads the GBW within 0.7% of the bench, so the same 15% margin takes 3% more I0 (136 uA against 132 uA) and leaves 13.6% at ss with the flag restored. The drawing of M6 to M8 changed with it: one finger a unit, 62, 27 and 2 units.
 
 ## Central cells
 
@@ -272,25 +273,25 @@ The slew rate of the falling edge is I0/CC, because M5 can sink far more than th
 
 ## Results after extraction
 
-`signoff run signoff/miller.toml` judges every row on the netlist that its pex check extracts from the core's layout (Magic, wiring capacitance and wire resistance). These are the figures of `make signoff` on the sources of commit 90ec39e, the core with the trim DAC at its reset code.
+`signoff run signoff/miller.toml` judges every row on the netlist that its pex check extracts from the core's layout (Magic, wiring capacitance and wire resistance). These are the figures of `make signoff` on the sources of commit 67da90e, the core with the trim DAC at its reset code. The run ended in SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | ss_bcs | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|---|
-| gbw (MHz), CL 10 pF | at least 10 | 15.27 | 11.18 | 19.71 | 13.23 | 13.77 | 13.66 |
-| phase_margin (deg), CL 10 pF | at least 60 | 75.11 | 74.98 | 72.56 | 66.36 | 67.03 | 66.19 |
-| phase_margin (deg), CL 1 pF | at least 60 | 91.06 | 89.32 | 90.43 | 82.84 | 83.55 | 82.95 |
-| dc_gain (dB) | at least 66 | 82.01 | 81.63 | 82.02 | 81.63 | 81.07 | 81.51 |
-| supply_current (uA) | at most 500 | 457.7 | 457.1 | 457.9 | 457.1 | 458.0 | 458.4 |
-| offset_sigma (mV), 40 samples | at most 1 | 0.623 | | | | | |
-| residual_offset (mV), worst of 40 samples | at most 0.5 | 0.339 | | | | | |
+| gbw (MHz), CL 10 pF | at least 10 | 15.77 | 11.55 | 20.34 | 13.65 | 14.20 | 14.08 |
+| phase_margin (deg), CL 10 pF | at least 60 | 74.59 | 74.46 | 71.96 | 65.58 | 66.29 | 65.41 |
+| phase_margin (deg), CL 1 pF | at least 60 | 91.06 | 89.28 | 90.38 | 82.52 | 83.27 | 82.65 |
+| dc_gain (dB) | at least 66 | 82.01 | 81.64 | 82.02 | 81.64 | 81.07 | 81.51 |
+| supply_current (uA) | at most 500 | 462.4 | 461.9 | 462.6 | 461.9 | 462.8 | 463.2 |
+| offset_sigma (mV), 40 samples | at most 1 | 0.728 | | | | | |
+| residual_offset (mV), worst of 40 samples | at most 0.5 | 0.304 | | | | | |
 
-Every row of the six is met at every corner where it is judged. residual_offset is from the run of section Trim search, on the same block. The binding figures and where their margin went:
+Every row of the seven is met at every corner where it is judged. The binding figures and where their margin went:
 
-- GBW, 11.18 MHz at ss (11.8% over). The walk aims 15% over the limit at ss with CC at wcs, its loop model reads 2.9% high there, and pre_layout=0 hides a further 1.6% (below).
-- Phase margin, 66.19 deg at sf_hot with 10 pF (6.2 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest. pre_layout=0 hides 1.0 deg of it.
-- DC gain, 81.07 dB at ff_hot (15.1 dB over), and the supply current, 458.4 uA at sf_hot (41.6 uA under, 4.8 uA of it the trim DAC).
-- Offset sigma, 0.623 mV over 40 samples at tt (0.377 mV under), section Offset at the reset code. Over 200 samples it reads 0.769 mV, still 0.231 mV under.
-- Residual offset, 0.339 mV on the worst of 40 samples (0.161 mV under). Half an LSB (0.302 mV) is the floor of an ideal DAC, and the rest is the mismatch of the mid-code step.
+- GBW, 11.55 MHz at ss (15.5% over), 11.36 MHz with the pre_layout flag restored (13.6% over). The walk aims 15% over the limit at ss with CC at wcs, and its loop model reads the bench within 0.7%.
+- Phase margin, 65.41 deg at sf_hot with 10 pF (5.4 deg over), 64.35 deg with the flag restored (4.35 deg over). The three hot corners with bcs passives lie within 0.9 deg of each other and 6 to 9 deg under the other three, because there the rppd is fastest and gm5 slowest.
+- DC gain, 81.07 dB at ff_hot (15.1 dB over), and the supply current, 463.2 uA at sf_hot (36.8 uA under, 4.9 uA of it the trim DAC). The walk holds it to 490 uA, the limit less its 2% margin.
+- Offset sigma, 0.728 mV over 40 samples at tt (0.272 mV under), section Offset at the reset code.
+- Residual offset, 0.304 mV on the worst of 40 samples (0.196 mV under). Half an LSB (0.302 mV) is the floor of an ideal DAC, and the rest is the mismatch of the mid-code step.
 
 The DAC moved the loop figures by under 0.2 deg and 0.2% from the block without it (commit 343428a), and the DC gain by 0.15 dB, because its switches add their drain capacitance and output conductance to N1 and N2.
 
@@ -298,13 +299,13 @@ The stretch rows gate nothing. After extraction they read as follows, from the r
 
 | row | limit | tt | ss | ff | ss_bcs | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|---|
-| slew_rate (V/us), CL 10 pF | at least 5 | 11.45 | 10.45 | 12.57 | 12.37 | 12.40 | 12.41 |
-| noise_1mhz (nV/rtHz) | at most 10 | 6.67 | 8.69 | 5.35 | 8.66 | 8.38 | 8.39 |
-| psrr_10khz (dB) | at least 60 | 120.7 | 98.4 | 97.3 | 98.4 | 101.9 | 98.1 |
-| cmrr_10khz (dB) | at least 70 | 103.2 | 101.2 | 93.6 | 101.2 | 111.5 | 102.3 |
-| dc_gain_inverting (dB), CL 10 pF | at least 66 | 82.13 | 81.77 | 82.13 | 81.77 | 81.22 | 81.64 |
+| slew_rate (V/us), CL 10 pF | at least 5 | 11.82 | 10.80 | 12.95 | 12.70 | 12.73 | 12.74 |
+| noise_1mhz (nV/rtHz) | at most 10 | 6.63 | 8.64 | 5.32 | 8.61 | 8.34 | 8.34 |
+| psrr_10khz (dB) | at least 60 | 97.25 | 100.2 | 92.95 | 100.2 | 99.19 | 104.7 |
+| cmrr_10khz (dB) | at least 70 | 93.56 | 96.26 | 90.32 | 96.27 | 94.71 | 98.11 |
+| dc_gain_inverting (dB), CL 10 pF | at least 66 | 82.01 | 81.64 | 82.02 | 81.64 | 81.07 | 81.51 |
 
-All five are met at every corner. The noise at the hot corners is the closest, 12% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from `make signoff` on the sources of commit b63b1f0, before the trim DAC. On the block with the DAC (commit 90ec39e) the least figures are 10.49 V/us at ss, 8.79 nV/rtHz at ss, 93.5 dB of PSRR at ff and 90.8 dB of CMRR at ff, all met.
+All five are met at every corner. The noise at the hot corners is the closest, 14% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from the same run at commit 67da90e. The stretch rows residual_offset_hot and residual_offset_cold are printed as not measured, because the trim bench does not yet read the residual at 125 C and -40 C.
 
 ![loop gain at tt](miller_loop_tt.png)
 
@@ -320,33 +321,33 @@ The walk's predictions (build/miller/design.toml) beside the extracted figures a
 
 | corner | GBW, CL 10 pF (MHz) | phase margin, CL 10 pF (deg) | phase margin, CL 1 pF (deg) | DC gain (dB) | supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 15.69 / 15.27 / +2.8% | 76.43 / 75.11 / +1.32 | 92.69 / 91.06 / +1.63 | 82.11 / 82.01 / +0.10 | 456.7 / 457.7 / -0.2% |
-| ss | 11.50 / 11.18 / +2.9% | 76.01 / 74.98 / +1.03 | 90.70 / 89.32 / +1.38 | 81.75 / 81.63 / +0.12 | 456.8 / 457.1 / -0.1% |
-| ff | 20.26 / 19.71 / +2.8% | 74.19 / 72.56 / +1.63 | 92.41 / 90.43 / +1.98 | 82.12 / 82.02 / +0.10 | 456.6 / 457.9 / -0.3% |
-| ss_bcs | 13.62 / 13.23 / +2.9% | 67.43 / 66.36 / +1.07 | 84.38 / 82.84 / +1.54 | 81.75 / 81.63 / +0.12 | 456.8 / 457.1 / -0.1% |
-| ff_hot | 14.14 / 13.77 / +2.7% | 68.21 / 67.03 / +1.18 | 85.17 / 83.55 / +1.62 | 81.20 / 81.07 / +0.13 | 456.7 / 458.0 / -0.3% |
-| sf_hot | 14.02 / 13.66 / +2.6% | 67.31 / 66.19 / +1.12 | 84.55 / 82.95 / +1.60 | 81.61 / 81.51 / +0.10 | 456.7 / 458.4 / -0.4% |
+| tt | 15.67 / 15.77 / -0.6% | 74.61 / 74.59 / +0.02 | 90.34 / 91.06 / -0.72 | 82.11 / 82.01 / +0.10 | 462.2 / 462.4 / -0.0% |
+| ss | 11.50 / 11.55 / -0.4% | 74.34 / 74.46 / -0.12 | 88.60 / 89.28 / -0.68 | 81.75 / 81.64 / +0.11 | 461.7 / 461.9 / -0.0% |
+| ff | 20.20 / 20.34 / -0.7% | 72.17 / 71.96 / +0.21 | 89.68 / 90.38 / -0.70 | 82.12 / 82.02 / +0.10 | 462.3 / 462.6 / -0.1% |
+| ss_bcs | 13.59 / 13.65 / -0.4% | 65.70 / 65.58 / +0.12 | 82.02 / 82.52 / -0.50 | 81.75 / 81.64 / +0.11 | 461.7 / 461.9 / -0.0% |
+| ff_hot | 14.10 / 14.20 / -0.7% | 66.43 / 66.29 / +0.14 | 82.73 / 83.27 / -0.54 | 81.20 / 81.07 / +0.13 | 462.6 / 462.8 / -0.0% |
+| sf_hot | 13.99 / 14.08 / -0.6% | 65.55 / 65.41 / +0.14 | 82.12 / 82.65 / -0.53 | 81.61 / 81.51 / +0.10 | 463.0 / 463.2 / -0.0% |
 
-Each cell reads predicted / extracted / error. The loop model is optimistic by about 3% in GBW and 1 to 2 deg in phase margin everywhere. At schematic level the same point reads 2.9% to 3.2% high in GBW against the loop bench, of which gm1 is about 1.6% (tests/test_gmid_walk.py, listed in tests/misses.md), so the extraction itself moves the GBW by under 0.5%. The supply current is predicted as IB + I0 + I5 plus the DAC and misses only the mirrors' channel-length modulation. The walk's DC gain leaves out the DAC's switches on N1 and N2, which cost 0.1 dB.
+Each cell reads predicted / extracted / error, on the run of commit 67da90e. The loop model reads the schematic's loop bench 0.6 to 0.8 deg low and within 0.7% in GBW (doc/verify.md), and the extraction with pre_layout=0 lifts the phase margin by about as much again, so the predictions meet the extracted figures within 0.2 deg at 10 pF. With the flag restored the extracted figures lie 1.2 deg under the prediction at sf_hot. The supply current is predicted from the drawn mirror units at their own VDS, with the DAC, and meets the bench within 0.2 uA. The walk's DC gain leaves out the DAC's switches on N1 and N2, which cost 0.1 dB.
 
 doc/verify.md sets these and the rest of the walk's predictions (gm1, gm5, the second pole, the zero, the slew rate, the noise and the offset) beside schematic-level simulation with `bugsizer verify`, and beside those of a square-law walk.
 
 ### pre_layout check
 
-The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's HV models that shortens the overlap length (lov, by 10 nm on the NMOS and 24 nm on the PMOS) and, on the PMOS, the charge length (dlq, by 100 nm), because the extraction is expected to add the gate-to-contact capacitance. The design review found that Magic adds little of it back, so the figures after extraction read high (design review R10). `make signoff` therefore runs our own check after `signoff run`: `bugsizer prelayout` reads the netlist that the pex check wrote, sets pre_layout=1 on every MOS instance (272 of them on this block, 48 of them the DAC's units and dummies, a count the check prints and refuses to find zero), runs the loop bench at every locked corner with CL 1 pF and 10 pF, and holds the gbw and phase_margin rows to the specification's limits. It fails CI when a figure misses and when the netlist is missing. The 'tool:' row check:pre-layout in signoff/pending records why it stands in.
+The extracted netlist carries pre_layout=0 on every MOS instance. In the kit's HV models that shortens the overlap length (lov, by 10 nm on the NMOS and 24 nm on the PMOS) and, on the PMOS, the charge length (dlq, by 100 nm), because the extraction is expected to add the gate-to-contact capacitance. The design review found that Magic adds little of it back, so the figures after extraction read high (design review R10). `make signoff` therefore runs our own check after `signoff run`: `bugsizer prelayout` reads the netlist that the pex check wrote, sets pre_layout=1 on every MOS instance (260 of them on this block, a count the check prints and refuses to find zero), runs the loop bench at every locked corner with CL 1 pF and 10 pF, and holds the gbw and phase_margin rows to the specification's limits. It fails CI when a figure misses and when the netlist is missing. The 'tool:' row check:pre-layout in signoff/pending records why it stands in.
 
-`make prelayout` (run by `make signoff`) on the sources of commit 90ec39e printed:
+`make prelayout` (run by `make signoff`) on the sources of commit 67da90e printed:
 
 | corner | gbw, CL 10 pF (MHz) | phase margin, CL 10 pF (deg) | gbw, CL 1 pF (MHz) | phase margin, CL 1 pF (deg) |
 |---|---|---|---|---|
-| tt | 15.00 | 74.00 | 15.86 | 89.52 |
-| ss | 11.00 | 74.01 | 11.51 | 88.00 |
-| ff | 19.35 | 71.29 | 20.74 | 88.65 |
-| ss_bcs | 13.00 | 65.38 | 13.85 | 81.41 |
-| ff_hot | 13.52 | 65.99 | 14.40 | 82.05 |
-| sf_hot | 13.41 | 65.17 | 14.31 | 81.46 |
+| tt | 15.50 | 73.43 | 16.46 | 89.46 |
+| ss | 11.36 | 73.46 | 11.94 | 87.91 |
+| ff | 19.96 | 70.65 | 21.51 | 88.53 |
+| ss_bcs | 13.41 | 64.57 | 14.35 | 81.04 |
+| ff_hot | 13.94 | 65.20 | 14.91 | 81.71 |
+| sf_hot | 13.83 | 64.35 | 14.83 | 81.09 |
 
-With the flag restored the worst figures are 65.17 deg at sf_hot and 11.00 MHz at ss, 5.2 deg and 10.0% over the limits, on 272 MOS instances (the DAC's 48 among them).
+With the flag restored the worst figures are 64.35 deg at sf_hot and 11.36 MHz at ss, 4.35 deg and 13.6% over the limits, on 260 MOS instances.
 
 ## Gain from the inverting input
 
@@ -358,7 +359,7 @@ The two gains agree within 1e-4 dB at 1 Hz and 1 kHz (82.164 and 80.041 dB), wit
 
 ## gm5_factor fault
 
-tests/faults/gm5_factor.patch drops the factor of the walk's gm5 rule, so the walk sizes gm5 for a second pole at the GBW instead of 2.5 times it. The `[[fault]]` entry in signoff/miller.toml applies it to a copy, rebuilds the design point, netlist and layout there with `make design netlist layout`, and must fail spec:phase_margin. The faulted walk prints FAILED on the compensation rule at every corner and on the phase margin at the three hot corners with bcs passives, and it does not settle in 20 passes. It still writes its design point (design review R2), with gm5 0.93 mS at ss against 2.55 mS. `signoff run signoff/miller.toml --only faults` on the sources of commit 343428a found the faulted block at 47.53 deg at ss_bcs with CL 10 pF after extraction, 12.5 deg under the limit, so the fault is caught (faults PASS). On the point of attempt 2 (commit 261f380) it read 46.59 deg there. tests/test_sized_block.py applies the same patch to a copy of the package and checks that the copy's walk prints FAILED on the compensation rule at all six corners.
+tests/faults/gm5_factor.patch drops the factor of the walk's gm5 rule and the raise of gm5 for the phase margin target, so the walk sizes gm5 for a second pole at the GBW instead of 2.5 times it or more. The `[[fault]]` entry in signoff/miller.toml applies it to a copy, rebuilds the design point, netlist and layout there with `make design netlist layout`, and must fail spec:phase_margin. The faulted walk prints FAILED on the compensation rule at every corner and on the phase margin where its target is missed, and still writes its design point (design review R2). `make signoff` on the sources of commit 67da90e found the faulted block at 49.04 deg at ss_bcs with CL 10 pF after extraction, 11 deg under the limit, so the fault is caught (faults PASS). Earlier points read 47.53 deg (commit 343428a) and 46.59 deg (commit 261f380) there. tests/test_sized_block.py applies the same patch to a copy of the package and checks that the copy's walk prints FAILED on the compensation rule at all six corners.
 
 The fault's point first failed to be drawn, which is no catch. M6 to M8 unit widths that were equal only to rounding were refused, and the VSS strap beside M5 found no room beside an RC longer than the M5 block. Both were limits of the layout generator, not of the fault, and both are fixed with a case each in tests/test_layout.py.
 
