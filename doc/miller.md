@@ -50,8 +50,8 @@ The input pair and the mirror load are drawn by `bugsizer layout build/miller` f
 
 | cell | devices | size (um) | area (um2) |
 |---|---|---|---|
-| miller_pair | M1 (A), M2 (B), 12 units each, pmosHV 27.42 um, 0.6 um, ng 2 | 49.58 x 42.76 | 2120 |
-| miller_mirror | M3 (A), M4 (B), 4 units each, nmosHV 18.54 um, 2 um, ng 2 | 40.86 x 31.32 | 1279.7 |
+| miller_pair | M1 (A), M2 (B), 12 units each, pmosHV 28.18 um, 0.6 um, ng 2 | 49.58 x 43.44 | 2153.8 |
+| miller_mirror | M3 (A), M4 (B), 4 units each, nmosHV 19.06 um, 2 um, ng 2 | 40.86 x 31.92 | 1304.3 |
 
 - The units of each side are split evenly between two rows, and row 2 is row 1 with the sides exchanged, so both sides have the same centroid in x and y. The second row faces the first, gates outwards.
 - A dummy unit closes each end of every row, with every terminal tied to the ring's supply.
@@ -64,25 +64,25 @@ The input pair and the mirror load are drawn by `bugsizer layout build/miller` f
 
 ![miller_mirror](miller_mirror.png)
 
-The pictures were drawn by `make pictures` (`klayout -zz -r doc/render_layout.py`) from the layout of commit 343428a, and the areas are the ones that `signoff run signoff/miller.toml` printed for it. drc, lvs and pex pass on both cells. Density and antenna rules are not run on these cells.
+The pictures were drawn by `make pictures` (`klayout -zz -r doc/render_layout.py`) from the layout of commit 67da90e, and the areas are the ones that `signoff run signoff/miller.toml` printed for it. drc, lvs and pex pass on both cells. Density and antenna rules are not run on these cells.
 
 The pytest cases in tests/test_layout.py read the GDS back and check the count and parameters of every PCell, the dummies at the row ends, the ring closed around every device, a pin on its own metal for every port, and the common centroid of the two sides taken from the wiring.
 
 ## Core layout
 
-`bugsizer layout build/miller` also writes the whole core (build/miller/miller.gds, top cell `miller`, 168.58 um x 166.02 um, 27988 um2), with the two central cells and the trim DAC placed as subcells.
+`bugsizer layout build/miller` also writes the whole core (build/miller/miller.gds, top cell `miller`, 28954 um2 at commit 67da90e), with the two central cells and the trim DAC placed as subcells.
 
-- M6, M7 and M8 share one array of the 13.02 um unit (L = 1 um, ng = 2) with dummies at the row ends, in an ntap1 ring tied to VDD, at the bottom left. M5 sits above it in a ptap1 ring tied to VSS, with the OUT spines in line.
-- RC is one straight rppd (4 um by 7.62 um) beside M5. The pair is mirrored in x to its right and the mirror turned over the pair, so N2 of both faces M5 and RC across the gap between the columns.
+- M6, M7 and M8 share one array of the 6.51 um unit (L = 1 um, ng = 1) with dummies at the row ends, in an ntap1 ring tied to VDD, at the bottom left. M5 sits above it in a ptap1 ring tied to VSS, with the OUT spines in line.
+- RC is one straight rppd (4 um by 7.63 um) beside M5. The pair is mirrored in x to its right and the mirror turned over the pair, so N2 of both faces M5 and RC across the gap between the columns.
 - The trim DAC (cell miller_trim) stands as a third column right of the pair and the mirror, with its ring joined to the pair's by Metal1 at the bottom edge and its inverters' ring to the mirror's on VSS.
 - CC is two cmim units of 57.68 um side by side above the blocks, bottom plates (Metal5) on OUT and top plates through Vmim and TopMetal1 on NZ.
-- Routing uses Metal1 to Metal4, with vias up to the cmim plates. OUT, VDD and VSS are 3 um wide. The VSS strap from the M5 ring to the mirror ring crosses RC above its top head, or over its body between the heads when RC is longer than the M5 block (the gm5_factor fault's point has RC 20.5 um long). A bent RC is refused by the layout generator and listed in tests/misses.md.
+- Routing uses Metal1 to Metal4, with vias up to the cmim plates. OUT, VDD and VSS are 3 um wide. The VSS strap from the M5 ring to the mirror ring crosses RC above its top head, or over its body between the heads when RC is longer than the M5 block (the gm5_factor fault's point has RC 20.5 um long). Where a tall M6 to M8 array lifts M5 past the mirror, the mirror is raised until the strap finds a level inside both rings (the GBW 20 MHz case of doc/sizing.md). A bent RC is refused by the layout generator and listed in tests/misses.md.
 - INP, INN, IBIAS and VDD have their pins on the bottom edge, OUT and VSS on the left edge, TRIM0 to TRIM3 on Metal4 on the right edge, each with a pin shape and a text on its own metal in the top cell. VSS is the only substrate tie: only the ptap1 rings and tap rows touch the substrate.
 - The generic array code (units, rows, rings, spines and the drawing canvas) is in bugsizer/arrays.py and the core's floorplan in bugsizer/layout.py. Rule values come by name from the kit's DRC rule table (sg13g2_tech_default.json, for example Cnt_a, V1_b1, NBL_a, NW_e1, LU_a), as the kit's PCell code reads them. Pitches of our own, such as the 0.5 um tracks and the gaps between blocks, are marked as ours in the source.
 
 ![miller](miller.png)
 
-The picture was drawn by `make pictures` at commit 90ec39e. `signoff run signoff/miller.toml` passes drc, lvs and pex on the core, extracted with wire resistance.
+The picture was drawn by `make pictures` at commit 67da90e. `signoff run signoff/miller.toml` passes drc, lvs and pex on the core, extracted with wire resistance.
 
 ## Trim DAC
 
