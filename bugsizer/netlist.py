@@ -95,6 +95,23 @@ def render(cell_list, source):
     return environment.get_template("cell.spice.j2").render(cells=cell_list, source=source)
 
 
+def subcircuits(path):
+    """Every subcircuit of a SPICE file by name: its ports and the words of each line inside it."""
+    found, owner = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            owner = words[1]
+            found[owner] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            owner = None
+        elif owner is not None:
+            found[owner]["lines"].append(words)
+    return found
+
+
 def write(folder):
     """Write the core and its central cells as SPICE beside the design point."""
     folder = Path(folder)

@@ -168,15 +168,20 @@ def checked_poles(poles):
     return poles
 
 
-def read_bode(path):
-    """Frequency and complex response from a wrdata file of magnitude (dB) and phase (deg)."""
+def wrdata(path):
+    """The columns of an ngspice wrdata file, or VerifyError naming the file."""
     path = Path(path)
     if not path.is_file():
         raise VerifyError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as failure:
         raise VerifyError(f"{path}: {failure}") from None
+
+
+def read_bode(path):
+    """Frequency and complex response from a wrdata file of magnitude (dB) and phase (deg)."""
+    data = wrdata(path)
     if data.shape[1] != 4 or len(data) < 2:
         raise VerifyError(f"{path}: expected four columns (frequency, dB, frequency, deg)")
     return data[:, 0], 10 ** (data[:, 1] / 20) * np.exp(1j * np.radians(data[:, 3]))
@@ -248,13 +253,7 @@ def checked_node(found):
 
 def read_impedance(path):
     """Frequency and complex impedance from a wrdata file of its real and imaginary parts."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerifyError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as failure:
-        raise VerifyError(f"{path}: {failure}") from None
+    data = wrdata(path)
     if data.shape[1] != 4 or len(data) < 2 or not np.array_equal(data[:, 0], data[:, 2]):
         raise VerifyError(f"{path}: expected four columns (frequency, real part, frequency, imaginary part)")
     return data[:, 0], data[:, 1] + 1j * data[:, 3]

@@ -10,6 +10,7 @@ import numpy as np
 
 from bugsizer import bench, corners, design, loop, models, ngspice, verify
 from bugsizer.files import locked_corners
+from bugsizer.netlist import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 LOADS = {"10p": 10e-12, "1p": 1e-12}
@@ -34,18 +35,7 @@ ELEMENTS = ("gm1", "gm3", "cm", "gm5", "c1", "c2", "cgd5", "g1", "g2", "go", "cd
 # NETLIST
 def instances(netlist):
     """Every device of the core as (path, kind, nets) with the loop bench's nets at the ports."""
-    cells, owner = {}, None
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            owner = words[1]
-            cells[owner] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            owner = None
-        elif owner is not None:
-            cells[owner]["lines"].append(words)
+    cells = subcircuits(netlist)
     if "miller" not in cells:
         raise SystemExit(f"{netlist} holds no subcircuit miller")
 

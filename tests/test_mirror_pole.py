@@ -9,6 +9,7 @@ import pytest
 
 from bugsizer import corners, design, loop, models, ngspice, verify
 from bugsizer.files import locked_corners
+from bugsizer.netlist import subcircuits
 
 from conftest import ROOT
 
@@ -104,18 +105,7 @@ def test_mirror_pole_against_the_simulation(walked, simulated, corner):
 # OPERATING POINT, A SECOND PATH
 def node_devices(netlist_path, node="N1"):
     """Every MOS instance with a terminal on a net of the core: its name under xdut and its terminals there."""
-    cells, owner = {}, None
-    for line in Path(netlist_path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            owner = words[1]
-            cells[owner] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            owner = None
-        elif owner is not None:
-            cells[owner]["lines"].append(words)
+    cells = subcircuits(netlist_path)
     if "miller" not in cells:
         raise ValueError(f"{netlist_path} holds no subcircuit miller")
 
