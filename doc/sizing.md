@@ -131,6 +131,37 @@ gm5 is raised above the second-pole rule where the loop model's least phase marg
 
 The supply row is the worst corner of IB plus M6 and M7 mirrored from M8 by their drawn unit counts at their own VDS (the table's current density at VSG8 and the device's VDS, against M8's), plus the trim DAC. It is held to the limit less supply_margin (2%), so that no point is sized to its limit by a hair. On the walk's point the prediction meets the supply bench within 0.01% at tt and sf_hot (tests/test_gmid_walk.py). The walk's plain sum IB + I0 + I5 read 1.4% low on a point sized for GBW 20 MHz and 1000 uA at commit 3f7c8b8 (985.4 uA against 998.9 uA after extraction), because its M7 was drawn 1.2% wider than asked and its M6 saw a larger VDS than M8.
 
+### Other specifications
+
+Three specifications of our own in tests/cases try the walk away from specs/miller.toml, each with every other figure as there. `make cases` walks each into build/cases, draws it, judges it with `signoff run --only drc,lvs,pex,spec` in a configuration of its own (doc/cases.py makes it from signoff/miller.toml and a limits table from the locked one with the case's GBW, loads and supply current) and runs the pre_layout check at the case's loads. The rows residual_offset_hot and residual_offset_cold are left out of those tables, because no bench prints them yet. These runs are outside CI and their verdict counts for nothing.
+
+| case | GBW | CL | supply limit | passes | held lengths | I0, I5 (uA) | hypotheses FAILED |
+|---|---|---|---|---|---|---|---|
+| spec_gbw5_cl5 | 5 MHz | 5 pF | 250 uA | 9 | none | 33.6, 91.5 | mirror pole at ff, trim unit (3.1% against 2.5%) |
+| spec_gbw10_cl20 | 10 MHz | 20 pF | 1000 uA | 9 | L1 0.5 um, L3 2 um from pass 3 | 270.3, 606.4 | none |
+| spec_gbw20_cl10 | 20 MHz | 10 pF | 1400 uA | 11 | L1 0.5 um, L3 2 um from pass 3 | 276.5, 1049.8 | mirror pole at ff |
+
+`make case-gbw5_cl5 case-gbw10_cl20` and `make case-gbw20_cl10` on the sources of commit 67da90e gave the figures below: each row's worst over the locked corners, both loads and the 40 samples, where it fell, its margin, and the walk's prediction there. drc, lvs and pex passed on all four cells of every case.
+
+| row | limit | 5 MHz, 5 pF | 10 MHz, 20 pF | 20 MHz, 10 pF |
+|---|---|---|---|---|
+| gbw at ss (MHz) | the case's GBW | 5.691 (+13.8%), walk 5.749 | 11.57 (+15.7%), walk 11.50 | 23.78 (+18.9%), walk 23.00 |
+| gbw with pre_layout=1 (MHz) | the same | 5.647 | 11.38 | 23.11 |
+| phase_margin at sf_hot, CL of the case (deg) | at least 60 | 63.43, walk 64.53 | 66.20, walk 66.24 | 64.84, walk 64.52 |
+| phase_margin with pre_layout=1 (deg) | at least 60 | 62.29 | 65.40 | 63.22 |
+| dc_gain at ff_hot (dB) | at least 66 | 88.19 | 79.07 | 79.07 |
+| offset_sigma over 40 samples (mV) | at most 1 | 0.800, walk 0.728 | 0.660, walk 0.679 | 0.685, walk 0.675 |
+| residual_offset, worst of 40 (mV) | at most 0.5 | 0.329 | 0.323 | 0.291 |
+| supply_current (uA) | the case's | 135.4 at ff, walk 135.4 | 907.3 at sf_hot, walk 905.8 | 1363 at sf_hot, walk 1360 |
+| noise_1mhz, stretch (nV/rtHz) | at most 10 | 17.2 at ss, missed | 6.19 | 6.00 |
+
+Every binding row is met at every corner in all three. Where the margin went:
+
+- Phase margin is the tightest row of the light load, 2.29 deg over with the flag restored at 5 pF. There the mirror doublet sits near three times the GBW, gm5 is set by the phase margin target and not by the second-pole rule, and the extraction took 2.2 deg off the loop model's figure, the most of any point. At 20 pF the extraction took under 1 deg.
+- The supply current of the 20 MHz case is 2.6% under its limit, just over the walk's 2% margin, because gm5 grows with the target there too. The limit of that case was set for it, and the walk would flag a limit under 1388 uA as a FAILED hypothesis.
+- The 5 MHz case runs its pair on 17 uA a side, so the input noise of its first stage is 17 nV/rtHz at ss, past the stretch row's 10. Its trim unit carries 0.08 uA and matches to 3.1% even at 4 um, over the 2.5% the walk asks, and its residual is still 0.17 mV inside the limit.
+- The offset sigma of the 5 MHz case read 0.800 mV over 40 samples against 0.728 mV predicted, within the 11% scatter of a 40-sample sigma (design review R7).
+
 The walk below was printed by `bugsizer size miller --spec specs/miller.toml --model gmid` on the sources of commit 64ebe21, with the 10% GBW margin it had then. With 15% the block draws 451.9 uA and predicts 11.50 MHz at ss (design note, Design point).
 
 | step | symbol | value | unit | slide |
