@@ -113,9 +113,9 @@ The coefficients above are those of `make tables` at commit dc6db19.
 
 ## Memory
 
-Every command must stay under 1 GB of peak resident memory. The first release read every table whole into float64 arrays and kept the smooth quantities of the whole grid beside them. As the issue that set the budget records, the walk (`bugsizer size miller --spec specs/miller.toml --model gmid`) peaked at 5.09 GB and `make tables` at about 5 GB at commit 3f7c8b8, where the plots held every table of the run whole. We did not measure that commit again.
+Every command must stay under 1 GB of peak resident memory. The first release read every table whole into float64 arrays and kept the smooth quantities of the whole grid beside them. By the report that set the budget, the walk (`bugsizer size miller --spec specs/miller.toml --model gmid`) peaked at 5.09 GB and `make tables` at about 5 GB at commit 3f7c8b8, where the plots held every table of the run whole. We did not measure that commit again.
 
-The walk now maps the tables it opens and touches only the stencils of its lookups. `make tables` keeps one ngspice run per worker, but the raw files are read and the tables written by two threads of their own. glibc gives every thread that allocates its own arena, which keeps the freed raw file and table of that thread (about 60 MB). In a trial before commit bd60751 was made (one length per device, every condition, eight workers, no plots or fit), reading on each worker peaked at 430 MB and reading on two threads at 200 MB.
+The walk now maps the tables it opens and touches only the stencils of its lookups. The single-precision tables left the walk's design point for specs/miller.toml unchanged in every drawn width, length, finger count, unit count and current, and moved its predictions in the sixth digit (the input noise at 1 MHz 8.71186 against 8.71187 nV/rtHz), in a walk on float64 copies of the old tables in the new layout beside one on the new tables, on the sources of commit bd60751. `make tables` keeps one ngspice run per worker, but the raw files are read and the tables written by two threads of their own. glibc gives every thread that allocates its own arena, which keeps the freed raw file and table of that thread (about 60 MB). In a trial before commit bd60751 was made (one length per device, every condition, eight workers, no plots or fit), reading on each worker peaked at 430 MB and reading on two threads at 200 MB.
 
 `make benchmark-memory` (doc/benchmark_memory.py) runs each target in a fresh build folder under build/ and reads the peak from a fresh interpreter that only starts the target. At commit ae9aa66, on this machine (nproc 8) while other jobs ran, it printed `misses = 0` and:
 
