@@ -50,34 +50,38 @@ def _number(table, key, where, positive=True):
     return float(value)
 
 
-def at_density(table, density, vds, vsb):
-    """The table's point at a current density (A/um), on the branch above the gm/ID peak."""
+def _on_branch(table, name, value, vds, vsb, scale=lambda found: found):
+    """The table's point where a quantity of the branch above the gm/ID peak reaches a value, with its ends."""
     top, least = table.reach(vds, vsb)
     # the branch's end points themselves lie on the solver's bracket edges
     top, least = top * (1 - 1e-6), least * (1 + 1e-6)
-    ends = [table.at_gmid(value, vds, vsb).density for value in (top, least)]
-    if not ends[0] <= density <= ends[1]:
+    ends = [getattr(table.at_gmid(ratio, vds, vsb), name) for ratio in (top, least)]
+    if not ends[0] <= value <= ends[1]:
+        return None, ends
+    if value == ends[0]:
+        return table.at_gmid(top, vds, vsb), ends
+    level = scale(value)
+    ratio = brentq(lambda gmid: scale(getattr(table.at_gmid(gmid, vds, vsb), name)) - level, least, top, xtol=1e-9)
+    return table.at_gmid(ratio, vds, vsb), ends
+
+
+def at_density(table, density, vds, vsb):
+    """The table's point at a current density (A/um), on the branch above the gm/ID peak."""
+    point, ends = _on_branch(table, "density", density, vds, vsb, math.log)
+    if point is None:
         raise tables.TableError(f"ID/W {density * 1e6:.4g} uA/um is outside the {table.length:g} um "
                                 f"{table.device} table's reach {ends[0] * 1e6:.4g} to {ends[1] * 1e6:.4g} "
                                 f"uA/um at VDS {vds:.3f} V, VSB {vsb:.3f} V ({table.path.name})")
-    if density == ends[0]:
-        return table.at_gmid(top, vds, vsb)
-    level = math.log(density)
-    ratio = brentq(lambda gmid: math.log(table.at_gmid(gmid, vds, vsb).density) - level,
-                   least, top, xtol=1e-9)
-    return table.at_gmid(ratio, vds, vsb)
+    return point
 
 
 def at_vgs(table, vgs, vds, vsb):
     """The table's point at a VGS (V, magnitude), on the branch above the gm/ID peak."""
-    top, least = table.reach(vds, vsb)
-    top, least = top * (1 - 1e-6), least * (1 + 1e-6)
-    ends = [table.at_gmid(value, vds, vsb).vgs for value in (top, least)]
-    if not ends[0] <= vgs <= ends[1]:
+    point, ends = _on_branch(table, "vgs", vgs, vds, vsb)
+    if point is None:
         raise tables.TableError(f"VGS {vgs:.3f} V lies outside the reach {ends[0]:.3f} V to {ends[1]:.3f} V of "
                                 f"{table.path.name} at VDS {vds:.3f} V, VSB {vsb:.3f} V")
-    ratio = brentq(lambda gmid: table.at_gmid(gmid, vds, vsb).vgs - vgs, least, top, xtol=1e-9)
-    return table.at_gmid(ratio, vds, vsb)
+    return point
 
 
 class GmId:
