@@ -60,7 +60,7 @@ class Walk:
 
 NOISE_HZ = 1e6  # frequency of the input noise figure
 LIGHT_LOAD = 1e-12  # F, the light load of the phase margin row
-PASSES = 20  # the walk's passes at most; C1, C2, the crossover and the lengths settle in under ten
+PASSES = 20  # the walk's passes at most; the points of specs and tests/cases settle in 7 to 11
 SETTLED = 1e-3
 
 

@@ -386,7 +386,7 @@ A clean clone at commit 261f380 (the design of attempt 2) was run step by step p
 | tests | `make test` | 562 |
 | total | | 1322 |
 
-That is 22 minutes against the plan's 60 minutes on two cores. `.ci/run` itself, on a clean clone at commit dfc09f0 with the shared folder beside it and an empty HOME, took 805 s with every core of this machine (nproc 8): pytest 447 s (652 passed, 11 xfailed), and the fault run 125 s of the sign-off run. With the trim DAC, the trim bench and its fault, `.ci/run` on a clean clone at commit 8eb41a0 took 1067 s on the same eight cores: pytest 494 s (914 passed, 9 xfailed), the spec check 173 s and the two fault runs 170 s of the sign-off run, which ended in SIGNOFF PASS.
+That is 22 minutes against the plan's 60 minutes on two cores. `.ci/run` itself, on a clean clone at commit dfc09f0 with the shared folder beside it and an empty HOME, took 805 s with every core of this machine (nproc 8): pytest 447 s (652 passed, 11 xfailed), and the fault run 125 s of the sign-off run. With the trim DAC, the trim bench and its fault, `.ci/run` on a clean clone at commit 8eb41a0 took 1067 s on the same eight cores: pytest 494 s (914 passed, 9 xfailed), the spec check 173 s and the two fault runs 170 s of the sign-off run, which ended in SIGNOFF PASS. With the walk sized for the specification's load, its tables under 1 GB and the loop model with the gates of M1 on OUT, `.ci/run` on a clean clone at commit 3001fbd took 1127 s on the same eight cores: pytest 591 s (1089 passed, 4 xfailed), then a sign-off run that ended in SIGNOFF PASS and the pre_layout check.
 
 ## Earlier points
 
