@@ -107,6 +107,17 @@ class Poles:
     misfit_deg: float
 
 
+def _sweep(frequencies, values, what):
+    """Frequencies and complex values of one shape, every value finite and the complex ones nonzero."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequencies.shape != values.shape or frequencies.ndim != 1:
+        raise VerifyError(f"the frequencies and the {what} differ in shape")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(values))) or np.any(values == 0):
+        raise VerifyError(f"the {what} holds a value that is not a finite, nonzero number")
+    return frequencies, values
+
+
 def fit_poles(frequencies, response, guess_hz=(40e6, -80e6)):
     """Poles and zeros of the transimpedance from N2 to OUT, by a rational fit.
 
@@ -117,12 +128,7 @@ def fit_poles(frequencies, response, guess_hz=(40e6, -80e6)):
     and the farther comes from Cgd5. A current into N2 leaves the pair's signal and the mirror out,
     so no doublet enters.
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequencies.shape != response.shape or frequencies.ndim != 1:
-        raise VerifyError("the frequencies and the response differ in shape")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(response))) or np.any(response == 0):
-        raise VerifyError("the response holds a value that is not a finite, nonzero number")
+    frequencies, response = _sweep(frequencies, response, "response")
     band = (frequencies >= FIT_BAND_HZ[0]) & (frequencies <= FIT_BAND_HZ[1])
     if band.sum() < FIT_POINTS or frequencies[band].min() > 1.5 * FIT_BAND_HZ[0] \
             or frequencies[band].max() < FIT_BAND_HZ[1] / 1.5:
@@ -203,12 +209,7 @@ def node_pole(frequencies, impedance):
     the impedance lies 3 dB under its value at the lowest frequency, each point weighted by the
     inverse of its own magnitude.
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequencies.shape != impedance.shape or frequencies.ndim != 1:
-        raise VerifyError("the frequencies and the impedance differ in shape")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))) or np.any(impedance == 0):
-        raise VerifyError("the impedance holds a value that is not a finite, nonzero number")
+    frequencies, impedance = _sweep(frequencies, impedance, "impedance")
     if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
         raise VerifyError("the frequencies must be positive and rising")
 
