@@ -40,3 +40,6 @@ The review of the plan found seven failing cases (R1 to R7), each fixed in the p
    * - R10
      - our own check of gbw and phase_margin on the extracted netlist with pre_layout=1 at every locked corner
      - ``make prelayout`` (``bugsizer prelayout``), run by ``make signoff`` in CI after ``signoff run``, at all six locked corners with CL 1 pF and 10 pF (at least 63.99 deg and 11.21 MHz in ``.ci/run`` at commit 13a7504), and the 'tool:' row ``check:pre-layout`` in signoff/pending. ``tests/test_prelayout.py`` holds it: only the flag of each MOS instance changes, a netlist without the flag is refused, a figure just past each limit fails, the worst corner is found in either order, a missing netlist fails, and the hand core with the first point's RC fails the phase margin.
+   * - R16
+     - residual read at 125 C and -40 C with the code held; the DAC's correction made to hold over temperature
+     - not built yet: a code found at 27 C and held fails residual_offset_hot at 125 C (design note, Results after extraction)

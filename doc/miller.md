@@ -151,7 +151,7 @@ The mean of the 40 extracted samples is 0.343 mV, against the half LSB (0.302 mV
 
 ### Trim search
 
-The trim search (bugsizer/trim.py) is a Python function that takes a measurement of the offset at a code and returns the code. It is successive approximation from the MSB: a bit is kept while the offset with it set still lies below zero, because the offset rises with the code (the DAC's sign, bugsizer/dac.py). It then measures both neighbours of the result and keeps the code of least magnitude, so a step that is not exactly one LSB costs at most that step. A sample whose end code is left more than half a step past zero is reported as out of range. Each measurement is a deck of its own: the follower of the offset bench, the register reset until 0.2 us and loaded with the code by a clock edge at 0.5 us, and OUT minus INP read 2 us after the edge. A sample keeps its mismatch across its measurements, because every deck of the sample runs with the same seed. A search takes 4 to 7 measurements.
+The trim search (bugsizer/trim.py) is a Python function that takes a measurement of the offset at a code and returns the code. It is successive approximation from the MSB: a bit is kept while the offset with it set still lies below zero, because the offset rises with the code (the DAC's sign, bugsizer/dac.py). It then measures both neighbours of the result and keeps the code of least magnitude, so a step that is not exactly one LSB costs at most that step. What it leaves meets the residual_offset row at the temperature where the search runs, 27 C; a code found there and held fails residual_offset_hot at 125 C (section Results after extraction). A sample whose end code is left more than half a step past zero is reported as out of range. Each measurement is a deck of its own: the follower of the offset bench, the register reset until 0.2 us and loaded with the code by a clock edge at 0.5 us, and OUT minus INP read 2 us after the edge. A sample keeps its mismatch across its measurements, because every deck of the sample runs with the same seed. A search takes 4 to 7 measurements.
 
 `bugsizer trim build/miller --mc 40 --seed 11` (`make trim`, outside CI) runs the search on mismatch samples at tt, on the extracted core when it is newer than the design point, and prints each sample's untrimmed offset, code and residual. It writes build/miller/trim.csv and a histogram, and exits 1 when a sample fails.
 
@@ -227,7 +227,7 @@ A yield study outside CI ran `.venv/bin/bugsizer trim build/miller --mc 200 --se
 | residuals over half an LSB (0.302 mV) | 13 of 200 |
 | residuals over 0.5 mV | none |
 
-Every one of the 200 samples meets the residual_offset limit, and none came near the end of the DAC's range, which covers plus or minus 4.5 mV against the largest untrimmed 2.24 mV. Over 200 samples the untrimmed sigma reads 0.769 mV, 5% over the walk's prediction, where the 40 samples of the offset row read 0.623 mV. The 40-sample figure is the low one of the two.
+Every one of the 200 samples meets the residual_offset limit at 27 C, where the search ran. This study did not hold the codes at 125 C, where a code found at 27 C fails residual_offset_hot (section Results after extraction). None of the samples came near the end of the DAC's range, which covers plus or minus 4.5 mV against the largest untrimmed 2.24 mV. Over 200 samples the untrimmed sigma reads 0.769 mV, 5% over the walk's prediction, where the 40 samples of the offset row read 0.623 mV. The 40-sample figure is the low one of the two.
 
 ## Benches
 
@@ -305,7 +305,7 @@ The stretch rows gate nothing. After extraction they read as follows, from the r
 | cmrr_10khz (dB) | at least 70 | 93.56 | 96.26 | 90.32 | 96.27 | 94.71 | 98.11 |
 | dc_gain_inverting (dB), CL 10 pF | at least 66 | 82.01 | 81.64 | 82.02 | 81.64 | 81.07 | 81.51 |
 
-All five are met at every corner. The noise at the hot corners is the closest, 14% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from the same run at commit 67da90e. The stretch rows residual_offset_hot and residual_offset_cold are printed as not measured, because the trim bench does not yet read the residual at 125 C and -40 C.
+All five are met at every corner. The noise at the hot corners is the closest, 14% under its limit at ss. dc_gain_inverting is our own stretch row in signoff/miller.toml, held to the dc_gain limit, so that `signoff` runs the invgain bench after extraction at every corner. These figures are from the same run at commit 67da90e. residual_offset_hot fails: with the code found at 27 C held, some samples read over 0.5 mV at 125 C, because the DAC's correction is a current over gm1, which falls hot. The trim bench does not print the row yet, and residual_offset_cold is not measured.
 
 ![loop gain at tt](miller_loop_tt.png)
 
@@ -369,7 +369,7 @@ doc/crossings.md holds the first pass of the corner-crossing study, on the hand 
 
 ## Sign-off status
 
-CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core, both central cells and the trim DAC, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, offset_sigma is met over 40 samples at tt, the stretch rows are met at every corner, the gm5_factor fault is caught, the trim bench meets residual_offset, and the trim_sign fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF PASS. signoff/pending still lists the project's own open items (three layout faults, three layout checks of our own, four views, two studies, the 'tool:' row of the pre_layout check and the next release's blocks), so no release is cut.
+CI runs `make signoff`, which writes the walk's design point, netlist and layout, runs `signoff run signoff/miller.toml` and then our pre_layout check. drc, lvs and pex pass on the core, both central cells and the trim DAC, the gbw, phase_margin, dc_gain and supply_current rows are met at all six locked corners after extraction with wire resistance, offset_sigma is met over 40 samples at tt; the stretch rows slew_rate, noise_1mhz, psrr_10khz, cmrr_10khz and dc_gain_inverting are met at every corner, and residual_offset_hot fails, though `signoff` does not judge it because the trim bench does not print it; the gm5_factor fault is caught, the trim bench meets residual_offset, and the trim_sign fault is caught. The pre_layout check meets gbw and phase_margin at every locked corner. The run ends in SIGNOFF PASS. signoff/pending still lists the project's own open items (three layout faults, three layout checks of our own, four views, two studies, the 'tool:' row of the pre_layout check and the next release's blocks), so no release is cut.
 
 ### CI time
 
